@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was
+worked as a concrete case through the plan, and the plan was changed where it
+held. The last column names the bench or run that covers the finding now, or
+the later stage that brings it. The figures quoted come from the review's hand
+calculations and difference-equation runs, not from circuit simulation, unless
+a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single-bit second-order loop at OSR 128 gives about 85 dB at -6 dBFS,
+       not the 94 dB first budgeted, so thermal noise leaves the 84 dB stretch
+       row with under 1 dB of margin.
+     - serious
+     - SQNR budgeted at 85 dB; Cs1 = Cr1 = 2 pF and Ci1 = 20 pF; OTA1 in-band
+       noise held near 5 uV.
+     - The sndr bench with the ideal model as a known answer (85 +- 1 dB) comes
+       with the model stage. The capacitor sizes are in the first integrator.
+   * - R2
+     - Taking OTA1's noise density near the chop frequency over 7.8 kHz leaves
+       out the wideband noise that phase 2 samples, and reads several times low
+       at 105 C.
+     - serious
+     - The noise bench integrates OTA1's closed-loop phase-2 output noise over
+       its whole bandwidth, refers it to the input and divides by OSR, and
+       prints the kT/C and OTA shares separately.
+     - noise bench (ktc_uv, ota1_uv, vn_uv), an estimate from .noise.
+   * - R3
+     - Charge injection of op-amp-side switches lies outside the chopper;
+       threshold mismatch of wide lvt gates alone gives 0.41 mV at 3 sigma.
+     - serious
+     - Op-amp-side switches are minimum-length NMOS at VCMI, budgeted at
+       0.15 mV beside the chopper's.
+     - offset bench, 30 fixed-seed mismatch samples at tt.
+   * - R4
+     - An lvt transmission gate barely conducts at 0.9 V at ss_cold.
+     - serious
+     - Summing nodes at VCMI (0.45 V) with NMOS switches and a PMOS input
+       pair; the input-side budget is 10 kOhm over 0 to 1.25 V.
+     - switch bench at ss_cold (ron_input_side_kohm); track at ss_cold comes
+       with the corner stage.
+   * - R5
+     - With a constant-gm bias the OTA's output window shrinks most at ss_hot,
+       below what x1 needs at 0.7 FS around 0.9 V.
+     - serious
+     - Outputs at VOCM = VDD/2, window VOCM +- 0.33 V at ss_hot.
+     - ota1 bench at both ends of the swing; convert prints the x1 and x2
+       peaks; track at ss_hot comes with the corner stage.
+   * - R6
+     - The gain was to be measured over a smaller swing than x1 uses.
+     - minor
+     - Gain taken at both ends of +-0.28 V per side, the lower one reported.
+     - ota1 bench (gain_db, both ends printed).
+   * - R7
+     - Entering sleep only on clock edges lets the integrators run unbiased
+       after a stopped clock, a short enable pulse or a supply ramp.
+     - serious
+     - EN low or a bias that is not ready clears the clock generator's
+       synchroniser and counter asynchronously and forces reset; release
+       counts edges only with ready high.
+     - wake bench: four enable phases, clock stopped in sleep, enable pulses
+       of 100 and 300 ns, supply ramp with EN high.
+   * - R8
+     - The decimator kept stale words valid across sleep.
+     - serious
+     - RUN clears the decimator and gates its clock; VALID three words after
+       RUN.
+     - Decimator stage.
+   * - R9
+     - A decimator clocked in sleep alone exceeds the sleep current.
+     - serious
+     - Decimator clock gated by RUN; its leakage budgeted at 4 uA.
+     - sleep bench covers the modulator; the flow's leakage figure comes with
+       the decimator stage.
+   * - R10
+     - A start-up time measured to 90% of the final value reads zero for a
+       bias stuck at zero current.
+     - serious
+     - Judged against the corner's working current within 10%, from an
+       independent forced-on copy, with supply ramps of 1 us and 1 ms.
+     - startup bench; a scratch copy with the start-up device on the wrong
+       node printed the failing value. The planted fault entry is still open.
+   * - R11
+     - An .ac stability bench has no operating point with floating summing
+       and CMFB nodes.
+     - serious
+     - Stability from the time domain, with the clock held in each phase and
+       chop state and steps through kit capacitors.
+     - loop bench; the phase-margin extraction is tested on known
+       second-order responses.
+   * - R12
+     - A planted comparator fault that only adds offset is shaped away and
+       moves no model figure.
+     - serious
+     - The model-moving fault is an OTA1 cascode gate on the wrong bias line.
+     - Model stage.
+   * - R13
+     - The CPU budget of a conversion was a guess.
+     - serious
+     - Budget from a synchronous-switching probe, lean switch drivers.
+     - convert timed at tt (README).
+   * - R14
+     - The first phase table could not be derived from CLK edges and broke its
+       own gap.
+     - minor
+     - Phase 1 ends from CLK falling; gaps of 3 ns and skews of 2 ns at
+       ff_cold.
+     - clockgen bench (gap_ns, skew_ns).
+   * - R15
+     - The slew budget did not cover the worst phase-2 charge.
+     - minor
+     - 60 uA of output current per side in OTA1.
+     - OTA1 sizes; convert at ss_cold comes with the corner stage.
+   * - R16
+     - Overload beyond 0.7 FS recovers slowly with VALID high.
+     - minor
+     - The decimator flags 16 equal bits, drops VALID and pulses CLR.
+     - Decimator stage.
+   * - C1
+     - After a long sleep the summing nodes and outputs sit near 0 V. If reset
+       only shorts the summing nodes together, Ci carries them to about 0.7 V
+       when the outputs rise, and only the sampling capacitors pull them back,
+       over 9 to 17 us.
+     - serious
+     - While rst is high both summing nodes of each integrator are switched to
+       VCMI, and the bias cell strengthens VCMI during reset so that it absorbs
+       the charge of Ci.
+     - wake bench starts with every floating node of the integrators at 0 V
+       and judges the summing-node common modes as well.

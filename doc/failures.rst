@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from the
+scratch or bench runs named, at the typical corner unless another is given.
+
+OTA1 gain 58 dB in the first cut
+  The first folded cascode (input pair at L = 0.5, sinks and sources at L = 1,
+  cascodes at L = 0.5) gave 57.7 dB in a scratch dc sweep with ideal bias. The
+  fold nodes were loaded by the input pair's and the sinks' output
+  conductance, and the short NMOS cascodes had an intrinsic gain near 100.
+  The input pair went to L = 1, the sinks, sources and tail to L = 2 and the
+  NMOS cascodes to L = 2, which gave 71.9 dB in the same sweep.
+
+Fingered devices with no model
+  nfet_01v8 with W = 4, nf = 2 stopped ngspice with "Dsub is negative", and
+  W = 6, nf = 3 with "Vsat is not positive": the kit bins such devices
+  outside its fitted range. Wide devices are now unit devices with mult.
+
+Mirror ratio error between bias and OTA
+  The bias cell was built on units of L = 1 while the OTAs mirror at L = 2.
+  At the same gate voltage an L = 2 NMOS carried 25% more and an L = 2 PMOS
+  26% less than the scaled unit, which the CMFB would have had to absorb as
+  an output common-mode error. The bias multiplier, its mirrors and the
+  cascode replicas were moved to the same lengths as the OTA devices.
+
+Bias start-up stalled at the typical corner
+  A start-up device from VDD into vbn, gated by vbp, shut off while the core
+  was still in weak inversion, because the PMOS unit needs about 1.26 V of
+  source-gate voltage; with 1 pF loads the current then took microseconds to
+  grow. The start-up now pulls vbp down until a delay node is charged.
+
+Start-up released too early on a slow supply ramp
+  With the kick ending on a vbp mirror, at ff_hot and the 1 ms ramp it
+  released at VDD of about 0.6 V, since the kick itself charged the delay, and
+  the core fell back to zero. The delay is now charged from vbpc, which only
+  falls once the NMOS side conducts.
+
+READY before the current had settled
+  READY rose 0.12 us after EN because its delay capacitor also charged during
+  the kick. That node is now cleared during the kick and charged by a weaker
+  mirror into 0.9 pF.
+
+VCMI dragged by the reset charge
+  With a 5 kOhm divider switched onto VCMI during reset, VCMI was still 39 mV
+  off 0.5 us after READY when 42 pF were charged through it. The reset
+  divider is now 2.5 kOhm per side with W = 8 switches (about 3 mV off).
+
+VOCM 6 mV low
+  The enable switch's on-resistance and the resistor's voltage coefficient
+  pulled the VDD/2 divider down. The top resistor is shortened to match.
+
+Comparator held its old state
+  With the SR latch driven straight from the StrongARM, the NAND loading
+  depended on the stored state and beat a 1 mV input, so every decision kept
+  the old state. Two kit inverters per side now give both sides equal loads.
+
+False comparator offset from the simulator
+  At the default reltol of 1e-3 the comparator bench showed 0.6 to 0.8 mV of
+  offset that came from the time-step control, not the circuit. The comp
+  bench sets reltol = 1e-5.
+
+Comparator mismatch
+  A W = 4, L = 0.3 input pair gave 6.4 mV of offset sigma in a fixed-seed
+  mismatch run; W = 8, L = 0.5 in four fingers gives about 3.2 mV.
+
+Output chopper too resistive
+  The first output chopper used the input-side gate size and measured
+  7.8 kOhm at ss_cold in the switch bench, against a 2 kOhm budget for a
+  switch that carries the OTA output current. Its gates were widened four
+  times.
+
+Measurement vectors written against the time scale
+  ngspice's wrdata writes each vector against its plot's scale, so a record
+  of 256 bits built in the transient plot came out as thousands of rows with
+  the time as index and garbage past the last bit. The records are now built
+  in a plot of their own whose scale is an index, and the readers reject any
+  row that is not a number.
+
+Phase margin read from a coarse record
+  The first loop records were sampled every 1 ns, while OTA1's phase-2 loop
+  settles in about 2 ns; the fit then read 6 degrees. The charge steps now
+  have 0.1 ns edges, the records 0.05 ns steps, and the fit stops at twenty
+  times the half-step time so that the slow charge-sharing tail through the
+  switches does not decide the damping.
+
+Comparator decisions wrong in the loop
+  In the whole modulator, about one decision in five went the wrong way for
+  x2 of up to 0.15 of full scale, and the integrator states grew to 0.97 and
+  1.4 of full scale at an input of 0.35. The same comparator, replayed
+  alone with the recorded x2 and ckc waveforms, decided correctly. The cause
+  was the simulator: at ngspice's default truncation-error tolerance
+  (trtol = 7) the time step across the StrongARM's regeneration was too long
+  and the latch was integrated into the wrong state. With reltol = 1e-4 no
+  decision of 40 was wrong, with trtol = 2 one was, at x2 = -21 mV, for 1.3
+  times the run time instead of 2.2. The whole-modulator benches use
+  trtol = 2; a comparator whose regeneration is less stiff is left for the
+  corner stage.
+
+Comparator evaluating while the chopper swaps
+  ckc first stayed high to the end of phase 1, so the StrongARM was still
+  evaluating when the choppers swapped, 40 ns after CLK rose, and the swap
+  briefly inverts x2 at the comparator. ckc now ends when late phase 1 starts,
+  so the comparator is back in reset before the swap.
+
+Kit flip-flops missing clock edges in simulation
+  In the clock generator bench at ff_cold, with a 1 ns step limit, the kit
+  flip-flops missed or gained a clock edge. A 0.2 ns limit matched a 0.05 ns
+  reference within 0.1 ns at tt, ff_cold and ss_cold, so the clock generator
+  bench uses it. The whole-modulator benches keep a 5 ns limit, which was
+  checked at tt only.

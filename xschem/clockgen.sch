@@ -1,0 +1,229 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {clockgen: two-phase clock, chopper and DAC select generator of chopmod (sky130_fd_sc_hd cells)} 0 -400 0 0 0.6 0.6 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p0 lab=CLK}
+C {devices/ipin.sym} -400 -270 0 0 {name=p1 lab=EN}
+C {devices/ipin.sym} -400 -240 0 0 {name=p2 lab=CLR}
+C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=READY}
+C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=BIT}
+C {devices/opin.sym} -200 -300 0 0 {name=p5 lab=ck1}
+C {devices/opin.sym} -200 -270 0 0 {name=p6 lab=ck1d}
+C {devices/opin.sym} -200 -240 0 0 {name=p7 lab=ck2}
+C {devices/opin.sym} -200 -210 0 0 {name=p8 lab=ck2d}
+C {devices/opin.sym} -200 -180 0 0 {name=p9 lab=ch1}
+C {devices/opin.sym} -200 -150 0 0 {name=p10 lab=ch2}
+C {devices/opin.sym} -200 -120 0 0 {name=p11 lab=ckc}
+C {devices/opin.sym} -200 -90 0 0 {name=p12 lab=da}
+C {devices/opin.sym} -200 -60 0 0 {name=p13 lab=db}
+C {devices/opin.sym} -200 -30 0 0 {name=p14 lab=rst}
+C {devices/opin.sym} -200 0 0 0 {name=p15 lab=RUN}
+C {devices/iopin.sym} -400 -120 0 0 {name=p16 lab=VDD}
+C {devices/iopin.sym} -400 -90 0 0 {name=p17 lab=VSS}
+T {input: the clock is gated at the pin while EN is low; rbb (EN and READY not both high) clears} 0 -340 0 0 0.3 0.3 {}
+C {sky130_stdcells/nand2_1.sym} 100 -250 0 0 {name=x_rbb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 40 -270 0 0 {name=l1 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 40 -230 0 0 {name=l2 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 160 -250 0 1 {name=l3 sig_type=std_logic lab=rbb}
+C {sky130_stdcells/inv_1.sym} 100 -140 0 0 {name=x_rb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 60 -140 0 0 {name=l4 sig_type=std_logic lab=rbb}
+C {devices/lab_pin.sym} 140 -140 0 1 {name=l5 sig_type=std_logic lab=rb}
+C {sky130_stdcells/nand2_1.sym} 100 -30 0 0 {name=x_gate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 40 -50 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 40 -10 0 0 {name=l7 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 160 -30 0 1 {name=l8 sig_type=std_logic lab=gclkb}
+C {sky130_stdcells/inv_2.sym} 100 80 0 0 {name=x_g0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 60 80 0 0 {name=l9 sig_type=std_logic lab=gclkb}
+C {devices/lab_pin.sym} 140 80 0 1 {name=l10 sig_type=std_logic lab=g0}
+T {synchroniser and reset counter, Gray 00 01 11 10: q3 rises at the third edge; CLR at an edge returns to 11} 600 -340 0 0 0.3 0.3 {}
+C {sky130_stdcells/dfrtp_1.sym} 700 -250 0 0 {name=x_b0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 610 -270 0 0 {name=l11 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 610 -250 0 0 {name=l12 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 610 -230 0 0 {name=l13 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 790 -270 0 1 {name=l14 sig_type=std_logic lab=b0}
+C {sky130_stdcells/nand2b_1.sym} 700 -140 0 0 {name=x_d0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 640 -160 0 0 {name=l15 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 640 -120 0 0 {name=l16 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 760 -140 0 1 {name=l17 sig_type=std_logic lab=d0}
+C {sky130_stdcells/dfrtp_1.sym} 700 -30 0 0 {name=x_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 610 -50 0 0 {name=l18 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 610 -30 0 0 {name=l19 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 610 -10 0 0 {name=l20 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 790 -50 0 1 {name=l21 sig_type=std_logic lab=b1}
+C {sky130_stdcells/or2_1.sym} 700 80 0 0 {name=x_d1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 640 60 0 0 {name=l22 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 640 100 0 0 {name=l23 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 760 80 0 1 {name=l24 sig_type=std_logic lab=d1}
+C {sky130_stdcells/nor2b_1.sym} 700 190 0 0 {name=x_q3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 640 170 0 0 {name=l25 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 640 210 0 0 {name=l26 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 760 190 0 1 {name=l27 sig_type=std_logic lab=q3}
+C {sky130_stdcells/inv_1.sym} 700 300 0 0 {name=x_rst VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 660 300 0 0 {name=l28 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 740 300 0 1 {name=l29 sig_type=std_logic lab=rst}
+T {run2 (phase 2 allowed): set by ck1, cleared 4 to 10 ns after CLK rises; RUN: set by CLK rising in ck2d} 1200 -340 0 0 0.3 0.3 {}
+C {sky130_stdcells/nor2_1.sym} 1300 -250 0 0 {name=x_rr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -270 0 0 {name=l30 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 1240 -230 0 0 {name=l31 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1360 -250 0 1 {name=l32 sig_type=std_logic lab=rr}
+C {sky130_stdcells/nor3_1.sym} 1300 -140 0 0 {name=x_run2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -180 0 0 {name=l33 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 1240 -140 0 0 {name=l34 sig_type=std_logic lab=rbb}
+C {devices/lab_pin.sym} 1240 -100 0 0 {name=l35 sig_type=std_logic lab=run2b}
+C {devices/lab_pin.sym} 1360 -140 0 1 {name=l36 sig_type=std_logic lab=run2}
+C {sky130_stdcells/nor2_1.sym} 1300 -30 0 0 {name=x_run2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -50 0 0 {name=l37 sig_type=std_logic lab=ck1}
+C {devices/lab_pin.sym} 1240 -10 0 0 {name=l38 sig_type=std_logic lab=run2}
+C {devices/lab_pin.sym} 1360 -30 0 1 {name=l39 sig_type=std_logic lab=run2b}
+C {sky130_stdcells/a21oi_1.sym} 1300 80 0 0 {name=x_runb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1220 40 0 0 {name=l40 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 1220 80 0 0 {name=l41 sig_type=std_logic lab=ck2d}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l42 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 1380 80 0 1 {name=l43 sig_type=std_logic lab=runb}
+C {sky130_stdcells/nor2_1.sym} 1300 190 0 0 {name=x_run VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 170 0 0 {name=l44 sig_type=std_logic lab=rbb}
+C {devices/lab_pin.sym} 1240 210 0 0 {name=l45 sig_type=std_logic lab=runb}
+C {devices/lab_pin.sym} 1360 190 0 1 {name=l46 sig_type=std_logic lab=RUN}
+T {tapped delay line: g1 (skew), g2 (non-overlap), g3 (late rise of the d copies)} 1800 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -250 0 0 {name=R1 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -220 0 0 {name=l47 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 1900 -280 0 0 {name=l48 sig_type=std_logic lab=gclkb}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=C1 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -170 0 0 {name=l50 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 1900 -110 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1900 -30 0 0 {name=x_t1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 -30 0 0 {name=l52 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 1940 -30 0 1 {name=l53 sig_type=std_logic lab=g1}
+C {sky130_stdcells/inv_1.sym} 1900 80 0 0 {name=x_t1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 80 0 0 {name=l54 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1940 80 0 1 {name=l55 sig_type=std_logic lab=g1b}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 190 0 0 {name=R2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 220 0 0 {name=l56 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 1900 160 0 0 {name=l57 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1880 190 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 0 0 {name=C2 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 270 0 0 {name=l59 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 1900 330 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1900 410 0 0 {name=x_t2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 410 0 0 {name=l61 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 1940 410 0 1 {name=l62 sig_type=std_logic lab=g2b}
+C {sky130_stdcells/inv_1.sym} 1900 520 0 0 {name=x_t2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 520 0 0 {name=l63 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 1940 520 0 1 {name=l64 sig_type=std_logic lab=g2}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 630 0 0 {name=R3 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 660 0 0 {name=l65 sig_type=std_logic lab=r3}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l66 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 1880 630 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 740 0 0 {name=C3 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 710 0 0 {name=l68 sig_type=std_logic lab=r3}
+C {devices/lab_pin.sym} 1900 770 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1900 850 0 0 {name=x_t3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 850 0 0 {name=l70 sig_type=std_logic lab=r3}
+C {devices/lab_pin.sym} 1940 850 0 1 {name=l71 sig_type=std_logic lab=g3}
+C {sky130_stdcells/inv_1.sym} 1900 960 0 0 {name=x_t3b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1860 960 0 0 {name=l72 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1940 960 0 1 {name=l73 sig_type=std_logic lab=g3b}
+T {phases: ck1 = g0.g2.q3, ckc = ck1 until late, ck1d = g1.g3.q3, ck2 = !g0.!g2.run2, ck2d = !g1.!g3.run2} 2400 -340 0 0 0.3 0.3 {}
+C {sky130_stdcells/nand3_1.sym} 2500 -250 0 0 {name=x_n1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2440 -290 0 0 {name=l74 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 2440 -250 0 0 {name=l75 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 2440 -210 0 0 {name=l76 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2560 -250 0 1 {name=l77 sig_type=std_logic lab=n1}
+C {sky130_stdcells/inv_1.sym} 2500 -140 0 0 {name=x_ck1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 -140 0 0 {name=l78 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2540 -140 0 1 {name=l79 sig_type=std_logic lab=ck1}
+C {sky130_stdcells/nor2_1.sym} 2500 -30 0 0 {name=x_ckc VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2440 -50 0 0 {name=l80 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2440 -10 0 0 {name=l80b sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 2560 -30 0 1 {name=l81 sig_type=std_logic lab=ckc}
+T {ckc ends when late phase 1 starts, so the comparator is in reset before the chopper swaps} 2600 -20 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_1.sym} 2500 80 0 0 {name=x_n1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2440 40 0 0 {name=l82 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2440 80 0 0 {name=l83 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 2440 120 0 0 {name=l84 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2560 80 0 1 {name=l85 sig_type=std_logic lab=n1d}
+C {sky130_stdcells/inv_1.sym} 2500 190 0 0 {name=x_ck1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 190 0 0 {name=l86 sig_type=std_logic lab=n1d}
+C {devices/lab_pin.sym} 2540 190 0 1 {name=l87 sig_type=std_logic lab=ck1d}
+C {sky130_stdcells/nand3_1.sym} 2500 300 0 0 {name=x_n2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2440 260 0 0 {name=l88 sig_type=std_logic lab=gclkb}
+C {devices/lab_pin.sym} 2440 300 0 0 {name=l89 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 2440 340 0 0 {name=l90 sig_type=std_logic lab=run2}
+C {devices/lab_pin.sym} 2560 300 0 1 {name=l91 sig_type=std_logic lab=n2}
+C {sky130_stdcells/inv_1.sym} 2500 410 0 0 {name=x_ck2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 410 0 0 {name=l92 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 2540 410 0 1 {name=l93 sig_type=std_logic lab=ck2}
+C {sky130_stdcells/nand3_1.sym} 2500 520 0 0 {name=x_n2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2440 480 0 0 {name=l94 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 2440 520 0 0 {name=l95 sig_type=std_logic lab=g3b}
+C {devices/lab_pin.sym} 2440 560 0 0 {name=l96 sig_type=std_logic lab=run2}
+C {devices/lab_pin.sym} 2560 520 0 1 {name=l97 sig_type=std_logic lab=n2d}
+C {sky130_stdcells/inv_1.sym} 2500 630 0 0 {name=x_ck2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 630 0 0 {name=l98 sig_type=std_logic lab=n2d}
+C {devices/lab_pin.sym} 2540 630 0 1 {name=l99 sig_type=std_logic lab=ck2d}
+T {late phase 1, about 27 ns after g2 rises (ck1 and ckc rise with g2): DAC selects and chopper clock} 3000 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3100 -250 0 0 {name=R4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3100 -220 0 0 {name=l100 sig_type=std_logic lab=r4}
+C {devices/lab_pin.sym} 3100 -280 0 0 {name=l101 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 3080 -250 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -140 0 0 {name=C4 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -170 0 0 {name=l103 sig_type=std_logic lab=r4}
+C {devices/lab_pin.sym} 3100 -110 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 3100 -30 0 0 {name=x_l1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3060 -30 0 0 {name=l105 sig_type=std_logic lab=r4}
+C {devices/lab_pin.sym} 3140 -30 0 1 {name=l106 sig_type=std_logic lab=la}
+C {sky130_stdcells/inv_1.sym} 3100 80 0 0 {name=x_l2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3060 80 0 0 {name=l107 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 3140 80 0 1 {name=l108 sig_type=std_logic lab=lb}
+C {sky130_stdcells/inv_1.sym} 3100 190 0 0 {name=x_l3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3060 190 0 0 {name=l109 sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 3140 190 0 1 {name=l110 sig_type=std_logic lab=late}
+C {sky130_stdcells/and2_1.sym} 3100 300 0 0 {name=x_lp1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3040 280 0 0 {name=l111 sig_type=std_logic lab=ck1d}
+C {devices/lab_pin.sym} 3040 320 0 0 {name=l112 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 3160 300 0 1 {name=l113 sig_type=std_logic lab=lp1}
+C {sky130_stdcells/mux2_1.sym} 3100 410 0 0 {name=x_da VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3060 390 0 0 {name=l114 sig_type=std_logic lab=ck2d}
+C {devices/lab_pin.sym} 3060 430 0 0 {name=l115 sig_type=std_logic lab=lp1}
+C {devices/lab_pin.sym} 3060 470 0 0 {name=l116 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 3140 410 0 1 {name=l117 sig_type=std_logic lab=da}
+C {sky130_stdcells/mux2_1.sym} 3100 550 0 0 {name=x_db VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3060 530 0 0 {name=l118 sig_type=std_logic lab=lp1}
+C {devices/lab_pin.sym} 3060 570 0 0 {name=l119 sig_type=std_logic lab=ck2d}
+C {devices/lab_pin.sym} 3060 610 0 0 {name=l120 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 3140 550 0 1 {name=l121 sig_type=std_logic lab=db}
+T {chopper: toggles on late; break-before-make through the RC copies f1, f2} 3600 -340 0 0 0.3 0.3 {}
+C {sky130_stdcells/dfrtp_1.sym} 3700 -250 0 0 {name=x_chq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3610 -270 0 0 {name=l122 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 3610 -250 0 0 {name=l123 sig_type=std_logic lab=ch2}
+C {devices/lab_pin.sym} 3610 -230 0 0 {name=l124 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3790 -270 0 1 {name=l125 sig_type=std_logic lab=cq}
+C {sky130_stdcells/inv_1.sym} 3700 -140 0 0 {name=x_chqb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3660 -140 0 0 {name=l126 sig_type=std_logic lab=cq}
+C {devices/lab_pin.sym} 3740 -140 0 1 {name=l127 sig_type=std_logic lab=cqb}
+C {sky130_stdcells/nor2_1.sym} 3700 -30 0 0 {name=x_ch1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3640 -50 0 0 {name=l128 sig_type=std_logic lab=cqb}
+C {devices/lab_pin.sym} 3640 -10 0 0 {name=l129 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3760 -30 0 1 {name=l130 sig_type=std_logic lab=ch1}
+C {sky130_stdcells/nor2_1.sym} 3700 80 0 0 {name=x_ch2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3640 60 0 0 {name=l131 sig_type=std_logic lab=cq}
+C {devices/lab_pin.sym} 3640 100 0 0 {name=l132 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 3760 80 0 1 {name=l133 sig_type=std_logic lab=ch2}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3700 190 0 0 {name=R5 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3700 220 0 0 {name=l134 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 3700 160 0 0 {name=l135 sig_type=std_logic lab=ch1}
+C {devices/lab_pin.sym} 3680 190 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 300 0 0 {name=C5 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 270 0 0 {name=l137 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 3700 330 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3700 410 0 0 {name=R6 L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3700 440 0 0 {name=l139 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3700 380 0 0 {name=l140 sig_type=std_logic lab=ch2}
+C {devices/lab_pin.sym} 3680 410 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 520 0 0 {name=C6 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 490 0 0 {name=l142 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 3700 550 0 0 {name=l143 sig_type=std_logic lab=VSS}

@@ -1,0 +1,98 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=pip lab=ip}
+C {ipin.sym} -400 -270 0 0 {name=pin lab=in}
+C {ipin.sym} -400 -240 0 0 {name=pvcmc lab=vcmc}
+C {ipin.sym} -400 -210 0 0 {name=pvbn lab=vbn}
+C {ipin.sym} -400 -180 0 0 {name=pvbnc lab=vbnc}
+C {ipin.sym} -400 -150 0 0 {name=pvbp lab=vbp}
+C {ipin.sym} -400 -120 0 0 {name=pvbpc lab=vbpc}
+C {opin.sym} -400 0 0 0 {name=pop lab=op}
+C {opin.sym} -400 30 0 0 {name=pon lab=on}
+C {iopin.sym} -400 100 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} -400 130 0 0 {name=pVSS lab=VSS}
+T {tail and cascoded sources}  0 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=M0 W=8 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -480 0 0 {name=lM0.s lab=VDD}
+C {lab_pin.sym} 220 -420 0 0 {name=lM0.d lab=tail}
+C {lab_pin.sym} 180 -450 0 0 {name=lM0.g lab=vbp}
+C {lab_pin.sym} 220 -450 0 0 {name=lM0.b lab=VDD}
+T {100 uA, 10 bias units} 240 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M9 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -480 0 0 {name=lM9.s lab=VDD}
+C {lab_pin.sym} 720 -420 0 0 {name=lM9.d lab=pa}
+C {lab_pin.sym} 680 -450 0 0 {name=lM9.g lab=vbp}
+C {lab_pin.sym} 720 -450 0 0 {name=lM9.b lab=VDD}
+T {60 uA, 6 units} 740 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -450 0 0 {name=M10 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -480 0 0 {name=lM10.s lab=VDD}
+C {lab_pin.sym} 1020 -420 0 0 {name=lM10.d lab=pb}
+C {lab_pin.sym} 980 -450 0 0 {name=lM10.g lab=vbp}
+C {lab_pin.sym} 1020 -450 0 0 {name=lM10.b lab=VDD}
+T {60 uA, 6 units} 1040 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M11 W=8 L=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 0 {name=lM11.s lab=pa}
+C {lab_pin.sym} 720 -270 0 0 {name=lM11.d lab=on}
+C {lab_pin.sym} 680 -300 0 0 {name=lM11.g lab=vbpc}
+C {lab_pin.sym} 720 -300 0 0 {name=lM11.b lab=VDD}
+T {cascode units} 740 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M12 W=8 L=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=lM12.s lab=pb}
+C {lab_pin.sym} 1020 -270 0 0 {name=lM12.d lab=op}
+C {lab_pin.sym} 980 -300 0 0 {name=lM12.g lab=vbpc}
+C {lab_pin.sym} 1020 -300 0 0 {name=lM12.b lab=VDD}
+T {cascode units} 1040 -290 0 0 0.2 0.2 {}
+T {input pair, well at its source} 0 -330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -250 0 0 {name=M1 W=20 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 -280 0 0 {name=lM1.s lab=tail}
+C {lab_pin.sym} 120 -220 0 0 {name=lM1.d lab=fn}
+C {lab_pin.sym} 80 -250 0 0 {name=lM1.g lab=ip}
+C {lab_pin.sym} 120 -250 0 0 {name=lM1.b lab=tail}
+T {lvt for headroom at vcmi, wide for gm in weak inversion} 140 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -250 0 0 {name=M2 W=20 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -280 0 0 {name=lM2.s lab=tail}
+C {lab_pin.sym} 320 -220 0 0 {name=lM2.d lab=fp}
+C {lab_pin.sym} 280 -250 0 0 {name=lM2.g lab=in}
+C {lab_pin.sym} 320 -250 0 0 {name=lM2.b lab=tail}
+T {matched to M1} 340 -240 0 0 0.2 0.2 {}
+T {folding sinks and cascodes} 0 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M5 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 0 {name=lM5.d lab=on}
+C {lab_pin.sym} 720 -70 0 0 {name=lM5.s lab=fn}
+C {lab_pin.sym} 680 -100 0 0 {name=lM5.g lab=vbnc}
+C {lab_pin.sym} 720 -100 0 0 {name=lM5.b lab=VSS}
+T {long cascode, sets the output resistance} 740 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M6 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 0 {name=lM6.d lab=op}
+C {lab_pin.sym} 1020 -70 0 0 {name=lM6.s lab=fp}
+C {lab_pin.sym} 980 -100 0 0 {name=lM6.g lab=vbnc}
+C {lab_pin.sym} 1020 -100 0 0 {name=lM6.b lab=VSS}
+T {long cascode, sets the output resistance} 1040 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=M3 W=4 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 20 0 0 {name=lM3.d lab=fn}
+C {lab_pin.sym} 620 80 0 0 {name=lM3.s lab=VSS}
+C {lab_pin.sym} 580 50 0 0 {name=lM3.g lab=vbn}
+C {lab_pin.sym} 620 50 0 0 {name=lM3.b lab=VSS}
+T {fixed share, 60 uA} 640 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=M4 W=4 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 20 0 0 {name=lM4.d lab=fp}
+C {lab_pin.sym} 1120 80 0 0 {name=lM4.s lab=VSS}
+C {lab_pin.sym} 1080 50 0 0 {name=lM4.g lab=vbn}
+C {lab_pin.sym} 1120 50 0 0 {name=lM4.b lab=VSS}
+T {fixed share, 60 uA} 1140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=M7 W=4 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 20 0 0 {name=lM7.d lab=fn}
+C {lab_pin.sym} 820 80 0 0 {name=lM7.s lab=VSS}
+C {lab_pin.sym} 780 50 0 0 {name=lM7.g lab=vcmc}
+C {lab_pin.sym} 820 50 0 0 {name=lM7.b lab=VSS}
+T {cmfb share, 50 uA at vcmc = vbn} 840 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=M8 W=4 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 20 0 0 {name=lM8.d lab=fp}
+C {lab_pin.sym} 1320 80 0 0 {name=lM8.s lab=VSS}
+C {lab_pin.sym} 1280 50 0 0 {name=lM8.g lab=vcmc}
+C {lab_pin.sym} 1320 50 0 0 {name=lM8.b lab=VSS}
+T {cmfb share, 50 uA at vcmc = vbn} 1340 60 0 0 0.2 0.2 {}

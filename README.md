@@ -1,0 +1,121 @@
+# chopmod
+
+chopmod is a chopped second-order switched-capacitor delta-sigma modulator for
+the telemetry channel of a SKY130 power-management chip. It converts a
+differential input of up to 0.7 of full scale (full scale is VREF = 0.9 V
+differential) with a 2 MHz clock at an oversampling ratio of 128, for a
+7.8 kHz band. It is the Candy-type feedback loop of the published design
+(Bandpass and multibit sigma-delta analogue-to-digital converters, section
+6.1.1) carried to a 1.8 V supply: two delaying integrators built from chopped,
+fully differential folded-cascode OTAs, a StrongARM comparator with an SR
+latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
+and overload clearing.
+
+The whole modulator is simulated in transistors at the typical corner. The
+sinc3 decimator, the real-number model and the layout of the first integrator
+are not built yet; signoff/pending lists every part and figure still open.
+
+## Block diagram
+
+```
+ INP,INN ─[1k]─► integ1 ──x1──► integ2 ──x2──► comparator ──► BIT
+                   ▲              ▲                 ▲
+  VREF ────────────┴── da, db ────┘                 │ ckc
+  CLK, EN, CLR ──► clockgen ── ck1 ck1d ck2 ck2d ch1 ch2 ckc da db rst ──► RUN
+  EN ──────────► bias ── vbn vbnc vbp vbpc VCMI VOCM READY
+```
+
+Each integrator holds its OTA between an input chopper (NMOS switches at
+VCMI, about 0.45 V) and an output chopper (transmission gates at VOCM = VDD/2).
+The switched-capacitor common-mode feedback senses the integrator outputs
+after the output chopper. The choppers toggle once per clock cycle, in phase 1
+after the comparator has decided, so the chop frequency is 1 MHz. ck1 opens
+the op-amp-side switches before ck1d opens the input-side ones, and likewise
+ck2 before ck2d.
+
+| block | kind | file |
+|---|---|---|
+| bias | xschem leaf cell | xschem/bias.sch |
+| ota1, ota2 | xschem leaf cells, folded cascode, PMOS input | xschem/ota1.sch, xschem/ota2.sch |
+| chop_in, chop_out | xschem leaf cells | xschem/chop_in.sch, xschem/chop_out.sch |
+| cmfb | xschem leaf cell, two switched-capacitor banks | xschem/cmfb.sch |
+| sw_n, sw_tg | xschem leaf cells, NMOS switch and transmission gate with its driver | xschem/sw_n.sch, xschem/sw_tg.sch |
+| comparator | xschem leaf cell, StrongARM and NAND SR latch | xschem/comparator.sch |
+| clockgen | xschem leaf cell, kit standard cells | xschem/clockgen.sch |
+| integ1, integ2 | SPICE above the leaf cells | spice/integ1.spice, spice/integ2.spice |
+| chopmod | SPICE top level | spice/chopmod.spice |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | input | 0.9 V reference from the board |
+| INP, INN | input | differential input, common mode 0.9 V |
+| CLK | input | 2 MHz, 50% duty |
+| EN | input | high converts; low powers down and stops the clock generator |
+| CLR | input | high at a CLK rising edge resets both integrators for one cycle |
+| BIT | output | loop decision, 1 when x2 > 0, valid from about 20 ns after CLK rises until the next rising edge |
+| RUN | output | high from the first valid decision until EN falls |
+
+## Results
+
+All figures below come from the schematic (transistors with kit models and
+junction areas, estimated wire loads at the top level) at the typical corner
+(tt, 1.8 V, 27 C), from the runs named. Noise is an estimate from .noise.
+RESULTS_TABLE
+
+Other corners, mismatch, the model, the decimator and the layout are open and
+listed in signoff/pending.
+
+## What changed from the published design
+
+| item | published | chopmod | reason |
+|---|---|---|---|
+| reference | 1.2 V off chip | 0.9 V from the board | 1.8 V supply |
+| integrator gains | 1/4 and 1/2, one reference into both | a1 = 0.2, a2 = 0.5, b2 = 0.4 | swing at 1.62 V, and exactly the (1 - z^-1)^2 noise transfer |
+| common modes | ground | VCMI at the summing nodes, VOCM = VDD/2 at the outputs | switch overdrive and output headroom |
+| comparator | biased differential stage | StrongARM with an SR latch | no current between decisions |
+| bias | pins, 250 uA | beta multiplier with start-up | on chip, powered down by EN |
+| power control | none | EN gating the clock generator, integrators reset in sleep, RUN and CLR | wake in microseconds |
+| chopping | could be disabled | always on | offset |
+
+## Running it
+
+The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Tcl with
+tcllib, and `signoff`, the sign-off tool installed on the machine. Only
+SIGNOFF PASS, the last line of `signoff run`, is a sign-off; SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+The main job, the five DC conversions of the whole modulator at the typical
+corner:
+
+    make convert
+
+The tests that continuous integration runs (measurement tests, then
+`signoff run` on every configuration in signoff/, then the pending list):
+
+    make check
+
+`make netlist` builds every leaf netlist from its schematic into
+build/xschem. While working, `signoff sim signoff/chopmod.toml BENCH --corner
+tt` runs one bench at one corner.
+
+## Benches
+
+| bench | what it runs |
+|---|---|
+| convert | whole modulator at a DC input, 256 bits after RUN; sinc2 average (scripts/sinc2.tcl), supply current, x1 and x2 peaks |
+| wake | enable at four clock phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp; judged on output and summing-node common modes, states in range and RUN |
+| startup | bias from zero current by EN and by supply ramps of 1 us and 1 ms, against an independent forced-on copy |
+| sleep | EN low with the clock running, after a conversion |
+| ota1 | OTA1 in place, integrator ramped to both ends of +-0.28 V per side, gain from settled pairs (scripts/ota_gain.tcl) |
+| offset | first integrator with bias and clock generator, input shorted, drift over 16 chopping periods |
+| loop | both integrators held in each phase and chop state, charge steps through kit capacitors, phase margin by a second-order fit (scripts/phase_margin.tcl) |
+| comp | comparator at +-1 mV with the SR latch flipping each decision |
+| noise | .noise estimate of the kT/C share and OTA1's sampled wideband share |
+| clockgen | phase gaps, skews, chopper and DAC-select timing, wake, CLR and sleep of the clock generator |
+| switch | on-resistance of each switch type over the voltage it passes |
+
+Design failures met on the way, with their causes and fixes, are in
+doc/failures.rst; the review of the plan is in doc/design_review.rst.
