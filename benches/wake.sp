@@ -87,10 +87,10 @@ while case < 8
   let cm4 = (v(xdut.xint2.sp) + v(xdut.xint2.sn))/2
   let x1 = v(xdut.x1p) - v(xdut.x1n)
   let x2 = v(xdut.x2p) - v(xdut.x2n)
-  meas tran f1 find cm1 at=9.44u
-  meas tran f2 find cm2 at=9.44u
-  meas tran f3 find cm3 at=9.44u
-  meas tran f4 find cm4 at=9.44u
+  meas tran f1 find cm1 at=9.34u
+  meas tran f2 find cm2 at=9.34u
+  meas tran f3 find cm3 at=9.34u
+  meas tran f4 find cm4 at=9.34u
   let k = cycles - 1
   while k >= 0
     let ts = 0.1e-6 + k*500e-9 + 240e-9

@@ -109,3 +109,32 @@ Kit flip-flops missing clock edges in simulation
   reference within 0.1 ns at tt, ff_cold and ss_cold, so the clock generator
   bench uses it. The whole-modulator benches keep a 5 ns limit, which was
   checked at tt only.
+
+Offset samples one DAC step off
+  In the 30-sample mismatch run of the offset bench at tt (then measured over
+  32 cycles), 23 samples gave residual offsets of 0.02 to 1.2 mV, but five
+  gave -57, -28, -28, -5 and -4 mV. The -28 and -57 mV samples are exactly
+  one and two DAC steps of x1 (0.18 V) over the measured cycles, so an
+  integration or a DAC select was lost, not an offset built up. The event
+  repeats when the deck is rerun with signoff's start-up file; in sample 20
+  the first 30 cycles are clean and the step is lost later. Its cause is not
+  found yet. The bench now measures over 16 cycles, and the offset row stays
+  pending.
+
+Wake-up never judged settled after a supply ramp
+  The wake bench took the final common modes 90 ns into phase 2, while the
+  per-cycle samples are taken at the end of phase 1, and the input was 0.6
+  of full scale, where x2 leaves the range the bench allows. The final
+  values are now taken at the last phase-1 sample, the input is 0.35 of full
+  scale, and the summing-node common modes are judged within 30 mV (the OTA
+  input pair is indifferent to a few tens of mV there) while the output
+  common modes keep 10 mV.
+
+Sampled OTA noise higher than budgeted
+  The noise estimate at tt is about 22 uV in band against a 20 uV stretch
+  row at 105 C. The kT/C share is 3.8 uV, as planned, but OTA1's wideband
+  noise, filtered by the op-amp-side switches and held on Cs1 when ck2 opens,
+  gives 21.6 uV: the folded cascode settles in about 2 ns, several times
+  faster than the 7.5 MHz that the plan needs, so its noise bandwidth is
+  wide. Less input-pair current or more load on OTA1 would trade settling
+  margin for noise; that is left for the corner stage.
