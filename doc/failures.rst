@@ -88,14 +88,15 @@ Comparator decisions wrong in the loop
   In the whole modulator, about one decision in five went the wrong way for
   x2 of up to 0.15 of full scale, and the integrator states grew to 0.97 and
   1.4 of full scale at an input of 0.35. The same comparator, replayed
-  alone with the recorded x2 and ckc waveforms, decided correctly. The cause
-  was the simulator: at ngspice's default truncation-error tolerance
-  (trtol = 7) the time step across the StrongARM's regeneration was too long
-  and the latch was integrated into the wrong state. With reltol = 1e-4 no
+  alone with the recorded x2 and ckc waveforms, decided correctly, and
+  tighter step control removed most of the wrong decisions, so the suspect
+  is the simulator's integration of the StrongARM's regeneration at the
+  default truncation-error tolerance (trtol = 7). With reltol = 1e-4 no
   decision of 40 was wrong, with trtol = 2 one was, at x2 = -21 mV, for 1.3
-  times the run time instead of 2.2. The whole-modulator benches use
-  trtol = 2; a comparator whose regeneration is less stiff is left for the
-  corner stage.
+  times the run time instead of 2.2 (scratch runs, without signoff's
+  start-up settings). The wake bench uses trtol = 2; for the conversions it
+  is not enough over 256 cycles and costs too much time, see the limit cycle
+  below.
 
 Comparator evaluating while the chopper swaps
   ckc first stayed high to the end of phase 1, so the StrongARM was still
@@ -138,3 +139,23 @@ Sampled OTA noise higher than budgeted
   faster than the 7.5 MHz that the plan needs, so its noise bandwidth is
   wide. Less input-pair current or more load on OTA1 would trade settling
   margin for noise; that is left for the corner stage.
+
+Limit cycle at zero and negative inputs (open)
+  In the five conversions at tt of the check run, +0.35 and +0.7 of full
+  scale tracked within 0.68 and 0.85 %FS, but 0, -0.35 and -0.7 gave 5.2,
+  3.5 and 2.9 %FS. Their bitstreams hold runs of five or six equal bits, a
+  slow limit cycle that the ideal loop never shows at these inputs, and x2
+  reached 0.9 to 1.6 of full scale, beyond OTA2's output window. Per cycle,
+  the integrator steps match the difference equations to the millivolt, so
+  the loop filter is right. In scratch runs of the first forty cycles at
+  +0.35 of full scale (without signoff's start-up settings), the first
+  attempt (default step control, ckc held to the end of phase 1) made one
+  wrong decision in five, and the second (ckc ending before the chopper
+  swaps, trtol = 2) one in forty; the check run shows that the second still
+  leaves these runs over 256 cycles. A scratch run at reltol = 1e-4 made no
+  wrong decision in forty cycles but takes 2.2 times as long, which the
+  check cannot afford. The 25 conversions at trtol = 2 took about 90 of
+  the check's minutes, so the convert bench is back at the default step
+  control until the comparator is mended. Still to try: a comparator
+  whose regeneration the simulator follows at the default step control
+  (slower latch nodes, a weaker tail), and clamping x2 at OTA2.

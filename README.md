@@ -11,9 +11,14 @@ fully differential folded-cascode OTAs, a StrongARM comparator with an SR
 latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
 and overload clearing.
 
-The whole modulator is simulated in transistors at the typical corner. The
-sinc3 decimator, the real-number model and the layout of the first integrator
-are not built yet; signoff/pending lists every part and figure still open.
+The whole modulator is simulated in transistors. At the typical corner it
+converts, and the sinc2 average tracks positive inputs within the
+specification's 1% of full scale, but not yet zero and negative inputs: the
+loop falls into a slow limit cycle there. The cause is not settled;
+comparator decisions that the simulator integrates wrongly are the main
+suspect (doc/failures.rst). The sinc3
+decimator, the real-number model and the layout of the first integrator are
+not built yet. signoff/pending lists every part and figure still open.
 
 ## Block diagram
 
@@ -63,7 +68,29 @@ ck2 before ck2d.
 All figures below come from the schematic (transistors with kit models and
 junction areas, estimated wire loads at the top level) at the typical corner
 (tt, 1.8 V, 27 C), from the runs named. Noise is an estimate from .noise.
-RESULTS_TABLE
+
+| figure | result at tt | limit | run |
+|---|---|---|---|
+| sinc2 tracking error at +0.35 and +0.7 FS | 0.68 and 0.85 %FS | 1 %FS | convert, check run with trtol = 2 |
+| sinc2 tracking error at 0, -0.35 and -0.7 FS | 5.2, 3.5 and 2.9 %FS (missed) | 1 %FS | convert, check run with trtol = 2 |
+| active supply current | 369 uA | 600 uA | convert, check run with trtol = 2 |
+| OTA1 dc gain in place, lower end of +-0.28 V per side | 63.7 dB | 60 dB | ota1, signoff sim at tt |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps | 1.08 us | 5 us | startup, signoff sim at tt |
+| wake-up, EN cases (the supply-ramp case did not settle in the bench) | 2.4 to 4.2 us | 5 us | wake, signoff sim over all corners |
+| sleep current, EN low, CLK running | 0.003 uA | 10 uA | sleep, signoff sim at tt |
+| comparator, +-1 mV to a full logic level | 0.59 ns | 20 ns | comp, signoff sim at tt |
+| phase margin, OTA1 and OTA2 differential loops | about 90 deg | 60 deg | loop, signoff sim at tt |
+| phase margin, OTA1 and OTA2 common-mode loops | about 90 and 75 deg | 45 deg | loop, signoff sim at tt |
+| in-band input noise, estimate from .noise (kT/C 3.8 uV, OTA1 21.6 uV) | 21.9 uV | 20 uV at 105 C (stretch) | noise, signoff sim at tt |
+| clock phase gap and skew | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, signoff sim at tt |
+
+A `make check` run leaves every figure, at every corner, in
+build/signoff/chopmod/spec/values.csv. The convert bench has since gone back
+to ngspice's default step control, because the 25 conversions at trtol = 2
+took most of the check's time; its figures will move. One conversion at tt
+took 17.5 CPU-minutes at trtol = 2 (+0.7 FS, with other runs beside it), and
+up to about 40 minutes at ff_cold with seven others running. The whole check
+run with trtol = 2 took about 115 minutes on 8 cores.
 
 Other corners, mismatch, the model, the decimator and the layout are open and
 listed in signoff/pending.
