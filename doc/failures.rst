@@ -154,8 +154,8 @@ Limit cycle at zero and negative inputs (open)
   swaps, trtol = 2) one in forty; the check run shows that the second still
   leaves these runs over 256 cycles. A scratch run at reltol = 1e-4 made no
   wrong decision in forty cycles but takes 2.2 times as long, which the
-  check cannot afford. The 25 conversions at trtol = 2 took about 90 of
-  the check's minutes, so the convert bench is back at the default step
+  check cannot afford. The 25 conversions at trtol = 2 took most of the
+  check's 91 minutes, so the convert bench is back at the default step
   control until the comparator is mended. Still to try: a comparator
   whose regeneration the simulator follows at the default step control
   (slower latch nodes, a weaker tail), and clamping x2 at OTA2.

@@ -67,30 +67,32 @@ ck2 before ck2d.
 
 All figures below come from the schematic (transistors with kit models and
 junction areas, estimated wire loads at the top level) at the typical corner
-(tt, 1.8 V, 27 C), from the runs named. Noise is an estimate from .noise.
+(tt, 1.8 V, 27 C), with other corners in brackets where they matter. The
+check run is `make check` with the convert bench at trtol = 2, on 8 cores.
+Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
 | sinc2 tracking error at +0.35 and +0.7 FS | 0.68 and 0.85 %FS | 1 %FS | convert, check run with trtol = 2 |
 | sinc2 tracking error at 0, -0.35 and -0.7 FS | 5.2, 3.5 and 2.9 %FS (missed) | 1 %FS | convert, check run with trtol = 2 |
 | active supply current | 369 uA | 600 uA | convert, check run with trtol = 2 |
-| OTA1 dc gain in place, lower end of +-0.28 V per side | 63.7 dB | 60 dB | ota1, signoff sim at tt |
-| bias start-up, worst of EN, 1 us and 1 ms supply ramps | 1.08 us | 5 us | startup, signoff sim at tt |
-| wake-up, EN cases (the supply-ramp case did not settle in the bench) | 2.4 to 4.2 us | 5 us | wake, signoff sim over all corners |
-| sleep current, EN low, CLK running | 0.003 uA | 10 uA | sleep, signoff sim at tt |
-| comparator, +-1 mV to a full logic level | 0.59 ns | 20 ns | comp, signoff sim at tt |
-| phase margin, OTA1 and OTA2 differential loops | about 90 deg | 60 deg | loop, signoff sim at tt |
-| phase margin, OTA1 and OTA2 common-mode loops | about 90 and 75 deg | 45 deg | loop, signoff sim at tt |
-| in-band input noise, estimate from .noise (kT/C 3.8 uV, OTA1 21.6 uV) | 21.9 uV | 20 uV at 105 C (stretch) | noise, signoff sim at tt |
-| clock phase gap and skew | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, signoff sim at tt |
+| OTA1 dc gain in place, lower end of +-0.28 V per side (47.8 dB at ss_hot, missed) | 63.7 dB | 60 dB | ota1, check run |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.05 to 1.11 us over the corners) | 1.08 us | 5 us | startup, check run |
+| wake-up, EN cases (the supply-ramp case at tt did not settle in the bench) | 2.4 to 4.2 us | 5 us | wake, check run |
+| sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, check run |
+| comparator, +-1 mV to a full logic level (1.29 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
+| phase margin, OTA1 and OTA2 differential loops | about 90 deg | 60 deg | loop, check run |
+| phase margin, OTA1 and OTA2 common-mode loops (OTA2 30 deg at ss_cold, missed) | about 90 and 75 deg | 45 deg | loop, check run |
+| in-band input noise, estimate from .noise (kT/C 3.8 uV, OTA1 21.6 uV; 5.0 uV at ss_hot, 28.3 uV at ff_hot) | 21.9 uV | 20 uV at 105 C (stretch) | noise, signoff sim at tt and check run |
+| clock phase gap and skew | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
 
 A `make check` run leaves every figure, at every corner, in
 build/signoff/chopmod/spec/values.csv. The convert bench has since gone back
 to ngspice's default step control, because the 25 conversions at trtol = 2
 took most of the check's time; its figures will move. One conversion at tt
 took 17.5 CPU-minutes at trtol = 2 (+0.7 FS, with other runs beside it), and
-up to about 40 minutes at ff_cold with seven others running. The whole check
-run with trtol = 2 took about 115 minutes on 8 cores.
+about 34 minutes at ff_cold with seven others running. The whole check run
+with trtol = 2 took 90.6 minutes on 8 cores (685 CPU-minutes).
 
 Other corners, mismatch, the model, the decimator and the layout are open and
 listed in signoff/pending.
