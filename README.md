@@ -89,7 +89,8 @@ Noise is an estimate from .noise.
 A `make check` run leaves every figure, at every corner, in
 build/signoff/chopmod/spec/values.csv. The convert bench has since gone back
 to ngspice's default step control, because the 25 conversions at trtol = 2
-took most of the check's time; its figures will move. One conversion at tt
+took most of the check's time. Rerun that way at tt (signoff sim, last commit), the
+errors were 0.50 %FS at +0.35 FS and 5.8 to 15 %FS at the other four inputs. One conversion at tt
 took 17.5 CPU-minutes at trtol = 2 (+0.7 FS, with other runs beside it), and
 about 34 minutes at ff_cold with seven others running. The whole check run
 with trtol = 2 took 90.6 minutes on 8 cores (685 CPU-minutes).
