@@ -5,8 +5,9 @@ comparator decision time at +-1 mV with the sr latch load
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* clock: ck high 240 ns, rising at 251 ns and every 500 ns after
-vckb ckb 0 pulse({vdd} 0 250n 1n 1n 240n 500n)
+* clock: ck high for 4 ns at half the rail, rising at 251 ns and every 500 ns after; the clock
+* generator's ckc pulse is shortest at ff_cold, about 4 ns, and the sr latch holds the decision after it
+vckb ckb 0 pulse({vdd} 0 250n 1n 1n 3n 500n)
 xck ckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_1
 
 * differential input: +1 mV presets the latch, then -1, +1, -1, +1 mV

@@ -33,11 +33,18 @@ xdut vdd 0 vref inp inn clk en clr bit run chopmod
 xqbit clk bit 0 0 vddb vddb qbit sky130_fd_sc_hd__dfxtp_1
 xqrun clk run 0 0 vddb vddb qrun sky130_fd_sc_hd__dfxtp_1
 
+* Time points every 2 ns from 8 to 48 ns after each CLK rise, where the comparator decides and
+* the choppers swap, trtol = 3 and a 2 ns step limit: with longer steps the simulator integrates
+* the StrongARM's evaluation wrongly, or flips the SR latch or the chopper flip-flop with no
+* device driving them. The source only sets breakpoints and loads nothing.
+vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
++ 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 500n 0) r=0
+rstep step 0 1g
+
 .save v(clk) v(qbit) v(run) v(fs) v(vrefs) v(vddb) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-* default step control: trtol = 2 made fewer comparator decisions come out wrong, but
-* the 25 conversions of the check then took too long
-.options klu
-.tran 1n 134u 0 5n
++ v(xdut.ckc) v(bit) v(xdut.ch1)
+.options klu trtol=3
+.tran 1n 134u 0 2n
 
 .control
 run
@@ -83,6 +90,9 @@ let level = {$simplot}.bits
 let input = {$simplot}.applied
 wrdata bits.txt level input
 setplot $simplot
+
+* every decision of the run, for scripts/decisions.tcl
+wrdata decisions.txt v(xdut.ckc) v(bit) x2 v(xdut.ch1)
 let idd = -iavg*1e6
 let x1n = x1peak/vr
 let x2n = x2peak/vr

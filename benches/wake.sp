@@ -41,10 +41,15 @@ xqrun clk run 0 0 vddb vddb qrun sky130_fd_sc_hd__dfxtp_1
 .ic v(xdut.xint1.xcmfb.a)=0 v(xdut.xint1.xcmfb.b)=0 v(xdut.xint2.xcmfb.a)=0 v(xdut.xint2.xcmfb.b)=0
 .ic v(xdut.xint1.vcmc)=0 v(xdut.xint2.vcmc)=0
 
+* breakpoints and step control as in the convert bench, whose comment gives the reason
+vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
++ 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 500n 0) r=0
+rstep step 0 1g
+
 .save v(run) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn)
-.options klu trtol=2
-.tran 1n 9.7u 0 5n
++ v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.ckc) v(bit) v(xdut.ch1)
+.options klu trtol=3
+.tran 1n 9.7u 0 2n
 
 .control
 * cases: four enable phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp
@@ -119,6 +124,9 @@ while case < 8
     let t = (settled - tref)*1e6
   end
   echo "wake case $&case: $&t us"
+
+  * every decision of the case, for scripts/decisions.tcl
+  wrdata decisions_{$&case}.txt v(xdut.ckc) v(bit) x2 v(xdut.ch1)
   if t > worst
     let worst = t
   end

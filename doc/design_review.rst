@@ -137,3 +137,66 @@ a bench is named.
        the charge of Ci.
      - wake bench starts with every floating node of the integrators at 0 V
        and judges the summing-node common modes as well.
+
+The first landing was reviewed in the same way, with cut runs of the convert
+bench at tt. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The simulator flips latched cells: 12 to 14 of 68 decisions disagreed
+       with the sign of x2 at the default step control.
+     - serious
+     - Breakpoints every 2 ns from 8 to 48 ns after each CLK rise, trtol = 3
+       and a 2 ns step limit in the convert and wake benches. Rare flips of
+       the chopper flip-flop remain (doc/failures.rst) and are counted.
+     - convert prints wrong_decisions, late_bit_changes and chopper_faults,
+       held at 0 at tt by rows of the project's own (chopper_faults still
+       pending); wake prints the same counts. The offset bench has no
+       comparator and has no count yet.
+   * - L2
+     - OTA1 gain is 47.8 dB at ss_hot and 53.5 dB at ff_hot.
+     - serious
+     - Not mended yet.
+     - ota1 row, pending.
+   * - L3
+     - OTA2's common-mode loop shows 30 degrees at ss_cold.
+     - serious
+     - Not mended yet.
+     - loop row, pending.
+   * - L4
+     - The OTA1 noise share is five times a hand estimate.
+     - serious
+     - Not mended yet.
+     - noise bench (stretch row).
+   * - L5
+     - The check took 90.6 minutes, most of it in 25 conversions.
+     - serious
+     - Not mended yet; the new step limit costs about 1.2 times the run
+       time, and a leaner clock generator is the main lever.
+     - the check's time in the README.
+   * - L6
+     - The phase-margin fit returns the top of its damping range as a value.
+     - minor
+     - Not mended yet.
+     - loop bench.
+   * - L7
+     - The OTA1 noise share swings tenfold across corners, because the bench
+       takes one side's charge.
+     - serious
+     - Not mended yet.
+     - noise bench.
+   * - L8
+     - The comparator's reset and the choppers' swap shared one edge.
+     - serious
+     - ckc = NOR(n1, ck1d) ends the evaluation about 6 ns after it starts,
+       long before the swap; the comp bench runs on a 4 ns pulse.
+     - convert's late_bit_changes and wrong_decisions at 0 in the five
+       conversions at tt; comp row.

@@ -84,32 +84,63 @@ Phase margin read from a coarse record
   times the half-step time so that the slow charge-sharing tail through the
   switches does not decide the damping.
 
-Comparator decisions wrong in the loop
-  In the whole modulator, about one decision in five went the wrong way for
-  x2 of up to 0.15 of full scale, and the integrator states grew to 0.97 and
-  1.4 of full scale at an input of 0.35. The same comparator, replayed
-  alone with the recorded x2 and ckc waveforms, decided correctly, and
-  tighter step control removed most of the wrong decisions, so the suspect
-  is the simulator's integration of the StrongARM's regeneration at the
-  default truncation-error tolerance (trtol = 7). With reltol = 1e-4 no
-  decision of 40 was wrong, with trtol = 2 one was, at x2 = -21 mV, for 1.3
-  times the run time instead of 2.2 (scratch runs, without signoff's
-  start-up settings). The wake bench uses trtol = 2; for the conversions it
-  is not enough over 256 cycles and costs too much time, see the limit cycle
-  below.
-
 Comparator evaluating while the chopper swaps
   ckc first stayed high to the end of phase 1, so the StrongARM was still
   evaluating when the choppers swapped, 40 ns after CLK rose, and the swap
-  briefly inverts x2 at the comparator. ckc now ends when late phase 1 starts,
-  so the comparator is back in reset before the swap.
+  briefly inverts x2 at the comparator. The second cut ended ckc when late
+  phase 1 started, which is the same edge that clocks the chopper
+  flip-flop, so the StrongARM was being reset while the output chopper
+  swapped. ckc is now NOR(n1, ck1d): it rises with ck1 and ends when ck1d
+  rises, 5.8 ns later at tt (convert at tt, between crossings of a tenth of
+  the rail), and the SR latch holds BIT from then on. The comp bench clocks
+  the comparator with a 4 ns pulse and still resolves 1 mV in 0.59 ns at
+  tt.
+
+Comparator decisions wrong in the simulator
+  In cut convert runs at tt and 0 FS (36 us, 66 decisions, each compared
+  with the sign of x2 1 ns before ckc rises), ngspice's default step
+  control gave 13 wrong decisions, at |x2| of up to 0.36 V. The waveforms
+  show two faults that no device drives. The SR latch that holds BIT flips
+  within one step while both its inputs are high, and the StrongARM's
+  evaluation, taken in steps of 0.2 ns, decides a +16.5 mV input the wrong
+  way. Breakpoints every 2 ns from 8 to 48 ns after each CLK rise (a PWL
+  source across 1 GOhm in the bench, connected to nothing else) removed the
+  wrong decisions of the cut runs. Over whole conversions one remained, at
+  +0.35 FS, and trtol = 3 removed it. method = gear with trtol = 14 gave no
+  wrong decision but flipped the SR latch eight times in 66 cycles.
+
+Chopper flip-flop flipped by the simulator
+  With those settings and the default 5 ns step limit, the five conversions
+  at tt made no wrong decision but tracked 0.13 to 0.87 %FS off, where the
+  ideal loop stays within 0.04 %FS (difference equations from 300 random
+  starting states at 0 and +-0.35 FS). Single cycles lost about 5%
+  of their DAC step: in each, the chopper flip-flop's output had flipped
+  about 282 ns after CLK rose, inside one step of about 1 ns, as the first
+  inverter of the 'late' delay line began to switch and before the
+  flip-flop's clock moved. The chopper then swapped in mid-integration, and
+  OTA1's summing nodes went 1.1 V apart with one below ground. An internal
+  node of the flip-flop reached 3.5 V in that step. The kit's cell netlists
+  carry no junction areas, so the nodes between its transmission gates hold
+  almost no charge, and a long step lets the solver settle them anywhere.
+  A tighter run (trtol = 1, breakpoints every 0.5 ns) and method = gear gave
+  more flips, and denser breakpoints around the event did not remove them.
+  A step limit makes them rare. In 45 us scratch runs at +0.35 FS, 5 ns gave 3
+  flips in 84 cycles, 2, 1 and 0.5 ns none, at 1.2, 1.6 and 2.1 times the
+  run time. Over the five whole conversions at tt, though, 2 ns still left
+  1 to 5 chopper faults per conversion, and 1 ns 0 to 5 in three of them.
+  One such fault moves x1 by about 0.013 FS, which shifts a sinc2 average
+  of 256 bits by at most 0.05 %FS. The convert and
+  wake benches now use a 2 ns limit and count chopper faults beside wrong
+  decisions. The cure is a chopper flip-flop whose internal nodes carry
+  their junction capacitance (an own cell, or the kit cell's extraction),
+  which is not built yet.
 
 Kit flip-flops missing clock edges in simulation
   In the clock generator bench at ff_cold, with a 1 ns step limit, the kit
   flip-flops missed or gained a clock edge. A 0.2 ns limit matched a 0.05 ns
   reference within 0.1 ns at tt, ff_cold and ss_cold, so the clock generator
-  bench uses it. The whole-modulator benches keep a 5 ns limit, which was
-  checked at tt only.
+  bench uses it. The whole-modulator benches use 2 ns, which leaves rare
+  flips of the chopper flip-flop (see that entry).
 
 Offset samples one DAC step off
   In the 30-sample mismatch run of the offset bench at tt (then measured over
@@ -119,8 +150,10 @@ Offset samples one DAC step off
   integration or a DAC select was lost, not an offset built up. The event
   repeats when the deck is rerun with signoff's start-up file; in sample 20
   the first 30 cycles are clean and the step is lost later. Its cause is not
-  found yet. The bench now measures over 16 cycles, and the offset row stays
-  pending.
+  found yet; a flip of the chopper flip-flop in phase 2, as described below,
+  would lose such a step, but the offset bench still runs at a 5 ns step
+  limit and was not rerun. The bench now measures over 16 cycles, and the
+  offset row stays pending.
 
 Wake-up never judged settled after a supply ramp
   The wake bench took the final common modes 90 ns into phase 2, while the
@@ -140,22 +173,13 @@ Sampled OTA noise higher than budgeted
   wide. Less input-pair current or more load on OTA1 would trade settling
   margin for noise; that is left for the corner stage.
 
-Limit cycle at zero and negative inputs (open)
-  In the five conversions at tt of the check run, +0.35 and +0.7 of full
-  scale tracked within 0.68 and 0.85 %FS, but 0, -0.35 and -0.7 gave 5.2,
-  3.5 and 2.9 %FS. Their bitstreams hold runs of five or six equal bits, a
-  slow limit cycle that the ideal loop never shows at these inputs, and x2
-  reached 0.9 to 1.6 of full scale, beyond OTA2's output window. Per cycle,
-  the integrator steps match the difference equations to the millivolt, so
-  the loop filter is right. In scratch runs of the first forty cycles at
-  +0.35 of full scale (without signoff's start-up settings), the first
-  attempt (default step control, ckc held to the end of phase 1) made one
-  wrong decision in five, and the second (ckc ending before the chopper
-  swaps, trtol = 2) one in forty; the check run shows that the second still
-  leaves these runs over 256 cycles. A scratch run at reltol = 1e-4 made no
-  wrong decision in forty cycles but takes 2.2 times as long, which the
-  check cannot afford. The 25 conversions at trtol = 2 took most of the
-  check's 91 minutes, so the convert bench is back at the default step
-  control until the comparator is mended. Still to try: a comparator
-  whose regeneration the simulator follows at the default step control
-  (slower latch nodes, a weaker tail), and clamping x2 at OTA2.
+Limit cycle at zero and negative inputs
+  In the five conversions at tt of the first check run, +0.35 and +0.7 of
+  full scale tracked within 0.68 and 0.85 %FS, but 0, -0.35 and -0.7 gave
+  5.2, 3.5 and 2.9 %FS. Their bitstreams held runs of five or six equal
+  bits, and x2 reached 0.9 to 1.6 of full scale, beyond OTA2's output
+  window, while the integrator steps matched the difference equations to
+  the millivolt. The wrong decisions above were the cause. With ckc ending
+  at ck1d and the bench settings above, the five conversions at tt track
+  within 0.09 %FS with no wrong decision and no change of BIT outside the
+  decision windows (signoff sim, convert at tt).

@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1940 850 0 1 {name=l71 sig_type=std_logic lab=g3}
 C {sky130_stdcells/inv_1.sym} 1900 960 0 0 {name=x_t3b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1860 960 0 0 {name=l72 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1940 960 0 1 {name=l73 sig_type=std_logic lab=g3b}
-T {phases: ck1 = g0.g2.q3, ckc = ck1 until late, ck1d = g1.g3.q3, ck2 = !g0.!g2.run2, ck2d = !g1.!g3.run2} 2400 -340 0 0 0.3 0.3 {}
+T {phases: ck1 = g0.g2.q3, ckc = ck1 until ck1d, ck1d = g1.g3.q3, ck2 = !g0.!g2.run2, ck2d = !g1.!g3.run2} 2400 -340 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand3_1.sym} 2500 -250 0 0 {name=x_n1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2440 -290 0 0 {name=l74 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 2440 -250 0 0 {name=l75 sig_type=std_logic lab=g2}
@@ -138,9 +138,9 @@ C {devices/lab_pin.sym} 2460 -140 0 0 {name=l78 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2540 -140 0 1 {name=l79 sig_type=std_logic lab=ck1}
 C {sky130_stdcells/nor2_1.sym} 2500 -30 0 0 {name=x_ckc VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2440 -50 0 0 {name=l80 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2440 -10 0 0 {name=l80b sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 2440 -10 0 0 {name=l80b sig_type=std_logic lab=ck1d}
 C {devices/lab_pin.sym} 2560 -30 0 1 {name=l81 sig_type=std_logic lab=ckc}
-T {ckc ends when late phase 1 starts, so the comparator is in reset before the chopper swaps} 2600 -20 0 0 0.2 0.2 {}
+T {ckc ends when ck1d rises, so the sr latch holds bit long before the chopper swaps} 2600 -20 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 2500 80 0 0 {name=x_n1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2440 40 0 0 {name=l82 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2440 80 0 0 {name=l83 sig_type=std_logic lab=g3}
