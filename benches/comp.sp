@@ -5,8 +5,9 @@ comparator decision time at +-1 mV with the sr latch load
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* clock: ck high for 4 ns at half the rail, rising at 251 ns and every 500 ns after; the clock
-* generator's ckc pulse is shortest at ff_cold, about 4 ns, and the sr latch holds the decision after it
+* clock: ck high for 4 ns at half the rail, rising at 251 ns and every 500 ns after. ckc from the
+* clock generator lasts 5.1 ns at tt and 3.6 ns at ff_cold, where the comparator is fastest, and
+* 8 ns at ss_cold, where it is slowest; the sr latch holds the decision after the pulse.
 vckb ckb 0 pulse({vdd} 0 250n 1n 1n 3n 500n)
 xck ckb 0 0 vdd vdd ck sky130_fd_sc_hd__inv_1
 

@@ -179,8 +179,9 @@ bench at tt. Its findings follow.
    * - L5
      - The check took 90.6 minutes, most of it in 25 conversions.
      - serious
-     - Not mended yet; the new step limit costs about 1.2 times the run
-       time, and a leaner clock generator is the main lever.
+     - Not mended yet. The check run of the ckc change took 73.3 minutes,
+       67 of them for the 25 conversions (466 CPU-minutes); a leaner clock
+       generator is the main lever.
      - the check's time in the README.
    * - L6
      - The phase-margin fit returns the top of its damping range as a value.

@@ -183,3 +183,12 @@ Limit cycle at zero and negative inputs
   at ck1d and the bench settings above, the five conversions at tt track
   within 0.09 %FS with no wrong decision and no change of BIT outside the
   decision windows (signoff sim, convert at tt).
+
+Tracking at the fast corners (open)
+  In the check run after the ckc change, ff_cold missed the specification's
+  1% at -0.35 and 0 FS (1.36 and 2.70 %FS) with 13 to 66 chopper faults,
+  14 to 40 BIT changes outside the decision window and up to 2 wrong
+  decisions per conversion, so those runs prove nothing about the loop yet.
+  ff_hot missed at 0 and +0.7 FS (2.98 and 3.93 %FS) with no wrong decision
+  and 2 and 16 chopper faults, which cannot account for it; the cause is not
+  analysed yet.

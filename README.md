@@ -13,9 +13,10 @@ and overload clearing.
 
 The whole modulator is simulated in transistors. At the typical corner the
 sinc2 average of 256 bits tracks all five DC inputs within 0.09% of full
-scale, with no comparator decision against the sign of x2. At the other
-corners the simulator still flips the kit cells' latches (doc/failures.rst),
-and ff_cold misses the specification's 1%. The sinc3 decimator, the
+scale, with no comparator decision against the sign of x2, and ss_cold and
+ss_hot track within 0.75%. ff_cold and ff_hot miss the specification's 1% at
+two inputs each, and at ff_cold the simulator still flips the kit cells'
+latches (doc/failures.rst). The sinc3 decimator, the
 real-number model and the layout of the first integrator are not built yet.
 signoff/pending lists every part and figure still open.
 
@@ -66,28 +67,30 @@ rises, so the SR latch holds BIT well before the choppers swap.
 ## Results
 
 All figures below come from the schematic (transistors with kit models and
-junction areas, estimated wire loads at the top level) at the typical corner
-(tt, 1.8 V, 27 C), with other corners in brackets where they matter. Noise is
-an estimate from .noise. "signoff sim" names a run of one bench at one corner
-of this commit; "first check run" names `make check` of the first landing,
-whose blocks other than the clock generator's ckc gate are unchanged.
+junction areas in the project's own cells, estimated wire loads at the top
+level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
+brackets. They come from the check run: `make check` through .ci/run on a
+clean clone of the commit that ended the comparator clock at ck1d, on 8
+cores. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (1.36 and 2.70 %FS at ff_cold, -0.35 and 0 FS, missed) | 0 to 0.087 %FS | 1 %FS | convert, signoff sim at tt and ff_cold |
-| wrong decisions, BIT changes outside the decision window, chopper faults, per conversion (up to 2, 40 and 66 at ff_cold) | 0, 0, 1 to 5 | 0 (own rows at tt) | convert, signoff sim at tt and ff_cold |
-| active supply current | 368.7 uA | 600 uA | convert, signoff sim at tt |
-| OTA1 dc gain in place, lower end of +-0.28 V per side (47.8 dB at ss_hot, missed) | 63.7 dB | 60 dB | ota1, first check run |
-| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.05 to 1.11 us over the corners) | 1.08 us | 5 us | startup, first check run |
-| wake-up, eight cases (3.54 us at ss_cold, the worst corner) | 2.865 us | 5 us | wake, signoff sim at each corner |
-| sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, first check run |
-| comparator, +-1 mV to a full logic level on a 4 ns clock pulse | 0.59 ns | 20 ns | comp, signoff sim at tt |
-| phase margin, OTA1 and OTA2 differential loops (a bound, see below) | about 90 deg | 60 deg | loop, first check run |
-| phase margin, OTA1 and OTA2 common-mode loops (OTA2 30 deg at ss_cold, missed) | about 90 and 75 deg | 45 deg | loop, first check run |
-| in-band input noise, estimate from .noise (kT/C 3.8 uV, OTA1 21.6 uV; 5.0 uV at ss_hot, 28.3 uV at ff_hot) | 21.9 uV | 20 uV at 105 C (stretch) | noise, first check run |
-| clock phase gap and skew | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, signoff sim at tt |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.75, ss_hot 0.063; missed at ff_cold, 2.70 at 0 FS, and ff_hot, 3.93 at +0.7 FS) | 0 to 0.087 %FS | 1 %FS | convert, check run |
+| wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0 | 0, own rows at tt | convert, check run |
+| chopper faults per conversion (up to 66 at ff_cold, missed) | 1 to 5 | 0, own row at tt | convert, check run |
+| active supply current | 368.7 uA | 600 uA | convert, check run |
+| OTA1 dc gain in place, lower end of +-0.28 V per side (47.8 dB at ss_hot, missed) | 63.7 dB | 60 dB | ota1, check run |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
+| wake-up, worst of eight cases (3.54 us at ss_cold) | 2.87 us | 5 us | wake, check run |
+| sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, check run |
+| comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
+| phase margin, OTA1 and OTA2 differential loops, and OTA1 common-mode loop (a bound, see below) | 90 deg | 60 and 45 deg | loop, check run |
+| phase margin, OTA2 common-mode loop (30 deg at ss_cold, missed) | 75 deg | 45 deg | loop, check run |
+| in-band input noise at 105 C, estimate from .noise (5.0 uV at ss_hot) | 28.3 uV at ff_hot | 20 uV (stretch) | noise, check run |
+| clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
+| residual offset, 30 samples, mean and 3 sigma (samples that lose a DAC step) | 33 mV | 0.3 mV | offset, check run |
 
-The loop bench's fit returns about 90 degrees where a step shows no overshoot,
+The loop bench's fit returns 89.96 degrees where a step shows no overshoot,
 which is the top of its damping range, so those margins are lower bounds.
 
 Every whole-modulator run is checked against what the circuit must never do.
@@ -97,15 +100,17 @@ BIT outside the comparator pulse, and counts cycles whose choppers do not swap
 exactly once within 100 ns of the decision. ngspice flips latched cells
 without any device driving them when its steps are long, so the convert and
 wake benches force time points every 2 ns around the decision and limit the
-step to 2 ns, with trtol = 3. One conversion then takes 17 CPU-minutes at tt
-and 29 at ff_cold (signoff sim, five conversions side by side on 8 cores).
+step to 2 ns, with trtol = 3. The kit's flip-flops still flip now and then,
+because their cell netlists carry no junction areas (doc/failures.rst); a
+single flip moves a sinc2 average by at most about 0.05 %FS.
 
-A `make check` run leaves every figure, at every corner, in
-build/signoff/chopmod/spec/values.csv. The first check run took 90.6 minutes
-on 8 cores (685 CPU-minutes).
+The check run took 73.3 minutes on 8 cores. One conversion took 17
+CPU-minutes at tt, 16 at ss_cold and 25 at ff_cold (eight runs side by side).
+The 25 conversions took 466 CPU-minutes, and the first 67 minutes of the run.
+build/signoff/chopmod/spec/values.csv holds every figure at every corner.
 
-Other corners, mismatch, the model, the decimator and the layout are open and
-listed in signoff/pending.
+Mismatch beyond the offset row, the model, the decimator and the layout are
+open and listed in signoff/pending.
 
 ## What changed from the published design
 
