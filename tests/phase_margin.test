@@ -161,14 +161,14 @@ test pm-worst-bound-both-orders {a measured margin beats a bound above it, in ei
         [file tail [lindex $one end]] [file tail [lindex $two end]]
 } -result {1 1 o.txt o.txt}
 
-test pm-script-log {the script prints each figure, and says in words which one is a bound} -body {
+test pm-script-log {the script prints each figure, and says in words which one is a bound} -setup {
     set folder [makeDirectory pm_run]
+} -body {
     simulate 40.0 1e7 0.1 0.8 1e-4 [file join $folder ota1_pm_deg.p1c1.txt]
     simulate 0.5 1e7 0.1 0.8 3e-6 [file join $folder ota2_pm_deg.p1c1.txt]
     mixed 0.5 0.3 [file join $folder ota1_cm_pm_deg.p1c1.txt]
     simulate 0.3 1e7 -0.05 0.8 3e-6 [file join $folder ota2_cm_pm_deg.p1c1.txt]
     set log [exec [info nameofexecutable] [file join $here .. scripts phase_margin.tcl] $folder]
-    removeDirectory pm_run
     set lines [split $log \n]
     set found {}
     foreach figure {ota1_pm_deg ota2_pm_deg ota1_cm_pm_deg ota2_cm_pm_deg} {
@@ -184,6 +184,8 @@ test pm-script-log {the script prints each figure, and says in words which one i
         lappend found [format %.0f $value] $reading
     }
     set found
+} -cleanup {
+    removeDirectory pm_run
 } -result {90 bound 52 overshoot 49 overshoot 33 overshoot}
 
 test pm-no-overshoot-zeta {a damping from no overshoot fails} -body {
