@@ -1,0 +1,351 @@
+# first integrator drawn with the kit's magic device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
+# every coordinate is in magic internal units, 200 to the micron
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+
+drc off
+snap internal
+load integ1
+
+proc u {microns} {expr {int(round($microns * 200))}}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# generators
+
+# each device is made far to the left, measured by the named layer, then moved
+set scratch [u -2000]
+set count 0
+
+proc generate {model layer parameters} {
+    global scratch count
+    box values $scratch 0 $scratch 0
+    set name g[incr count]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+    select cell $name
+    set cell [box values]
+    select clear
+    box values {*}$cell
+    select area $layer
+    set shape [select bbox]
+    select clear
+    return [list $name $cell $shape]
+}
+
+proc place {generated x y} {
+    lassign $generated name cell shape
+    select cell $name
+    move to [expr {$x - [lindex $shape 0] + [lindex $cell 0]}] \
+        [expr {$y - [lindex $shape 1] + [lindex $cell 1]}]
+    select clear
+}
+
+# channels
+
+# a channel holds one horizontal track a net; each pin is a vertical from
+# a device terminal to its track with a via at the crossing
+array set style {
+    device {margin 80 pitch 100 track metal2 width 60 riser via2 risersize 56
+        drop metal1 dropwidth 46 via via1 viasize 52 pad {metal1 52 64}}
+    bottom {margin 160 pitch 160 track metal4 width 80 riser via3 risersize 64
+        drop metal3 dropwidth 200 via via3 viasize 64 pad {}}
+    top {margin 160 pitch 160 track metal3 width 80 riser via3 risersize 64
+        drop metal4 dropwidth 200 via via3 viasize 64 pad {}}
+}
+
+proc channel {kind nets} {
+    global y channels base kinds order style
+    set name c[llength $channels]
+    lappend channels $name
+    set base($name) $y
+    set kinds($name) $kind
+    set order($name) [lsort -unique $nets]
+    set y [expr {$y + 2 * [dict get $style($kind) margin] \
+        + [llength $order($name)] * [dict get $style($kind) pitch]}]
+    return $name
+}
+
+proc track {name net} {
+    global base kinds order style
+    set s $style($kinds($name))
+    set index [lsearch -exact $order($name) $net]
+    if {$index < 0} {error "net $net has no track in channel $name"}
+    expr {$base($name) + [dict get $s margin] + $index * [dict get $s pitch] \
+        + [dict get $s pitch] / 2}
+}
+
+proc pin {name net x y} {
+    global pins
+    lappend pins($name) [list $net $x $y]
+}
+
+proc uniq {list} {lsort -unique $list}
+
+# device rows
+
+# a row is {well tap devices}; a device is {name model W L fingers a gate b},
+# with net a on the even diffusion columns and b on the odd ones
+proc row {axis well tapnet devices} {
+    global y rows
+    set sd {}
+    set gates {}
+    foreach device $devices {
+        lassign $device name model w l nf a g b
+        lappend sd $a $b
+        lappend gates $g
+    }
+    set below [channel device [concat $sd $tapnet]]
+
+    # devices bottom-aligned on their diffusion, centred on the axis
+    set diffusion [expr {$well eq "nmos" ? "ndiff" : "pdiff"}]
+    set gap [u 0.6]
+    set width [expr {-$gap}]
+    set made {}
+    foreach device $devices {
+        lassign $device name model w l nf a g b
+        set generated [generate $model $diffusion \
+            [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]]
+        lassign [lindex $generated 2] x0 y0 x1 y1
+        lappend made $generated
+        incr width [expr {$x1 - $x0 + $gap}]
+    }
+    set tap [expr {$y + [u 0.3]}]
+    set bottom [expr {$tap + [u 1.0]}]
+    set x [expr {$axis - $width / 2}]
+    set left $x
+    set top $bottom
+    set pending {}
+    foreach device $devices generated $made {
+        lassign $device name model w l nf a g b
+        place $generated $x $bottom
+        lassign [lindex $generated 2] x0 y0 x1 y1
+        set dtop [expr {$bottom + $y1 - $y0}]
+        set top [expr {max($top, $dtop)}]
+        set pitch [expr {[u $l] + 58}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set cx [expr {$x + 29 + $i * $pitch}]
+            pin $below [expr {$i % 2 ? $b : $a}] $cx [expr {$bottom + 10}]
+        }
+
+        # gate contacts joined by a bar above the diffusion
+        set g0 [expr {$x + 29 + $pitch / 2}]
+        set g1 [expr {$g0 + ($nf - 1) * $pitch}]
+        rect metal1 [expr {$g0 - 20}] [expr {$dtop + 41}] [expr {$g1 + 20}] [expr {$dtop + 78}]
+        lappend pending [list $g [expr {$g0 + ($nf / 2) * $pitch}] [expr {$dtop + 60}]]
+        incr x [expr {$x1 - $x0 + $gap}]
+    }
+    set right [expr {$x - $gap}]
+    set y [expr {$top + [u 0.6]}]
+    set above [channel device $gates]
+    foreach gate $pending {pin $above {*}$gate}
+
+    # tap strip under the row, contacted at its left end
+    if {$well eq "nmos"} {
+        set layers {psd psc}
+    } else {
+        set layers {nsd nsc}
+        rect nwell [expr {$left - [u 2.0]}] [expr {$tap - [u 0.4]}] \
+            [expr {$right + [u 1.0]}] [expr {$top + [u 0.8]}]
+    }
+    rect [lindex $layers 0] [expr {$left - [u 1.5]}] $tap [expr {$right + [u 0.5]}] [expr {$tap + 94}]
+    rect [lindex $layers 1] [expr {$left - [u 1.3]}] [expr {$tap + 30}] [expr {$right + [u 0.3]}] [expr {$tap + 64}]
+    rect locali [expr {$left - [u 1.3]}] [expr {$tap + 22}] [expr {$right + [u 0.3]}] [expr {$tap + 72}]
+    set tx [expr {$left - [u 1.0]}]
+    square mcon $tx [expr {$tap + 47}] 34
+    rect metal1 [expr {$tx - 23}] [expr {$tap + 18}] [expr {$tx + 23}] [expr {$tap + 76}]
+    pin $below $tapnet $tx [expr {$tap + 47}]
+    lappend rows [list $left $right]
+}
+
+# a p+ ring around a region, tied to VSS in the region's first channel
+proc ring {x0 y0 x1 y1 first} {
+    foreach {layer inset} {psd 0 psc 30 locali 22 mcon 30 metal1 18} {
+        set a [expr {$x0 + $inset}]
+        set b [expr {$y0 + $inset}]
+        set c [expr {$x1 - $inset}]
+        set d [expr {$y1 - $inset}]
+        set t [expr {94 - 2 * $inset}]
+        rect $layer $a $b $c [expr {$b + $t}]
+        rect $layer $a [expr {$d - $t}] $c $d
+        rect $layer $a $b [expr {$a + $t}] $d
+        rect $layer [expr {$c - $t}] $b $c $d
+    }
+    pin $first VSS [expr {$x0 + [u 1.0]}] [expr {$y0 + 47}]
+}
+
+proc region {axis rows} {
+    global y
+    set y0 $y
+    set y [expr {$y + [u 1.5]}]
+    set start [llength $::channels]
+    set ::rows {}
+    foreach r $rows {row $axis {*}$r}
+    set left [tcl::mathfunc::min {*}[lmap r $::rows {lindex $r 0}]]
+    set right [tcl::mathfunc::max {*}[lmap r $::rows {lindex $r 1}]]
+    set y [expr {$y + [u 1.0]}]
+    ring [expr {$left - [u 3.0]}] $y0 [expr {$right + [u 2.0]}] $y c$start
+    set ::extent [expr {max($::extent, $right + [u 2.0])}]
+    set y [expr {$y + [u 2.0]}]
+}
+
+# capacitor rows
+
+# a unit is {W top bottom}; its top plate leaves downwards in metal4 to the
+# channel below, its bottom plate upwards in metal3 to the channel above
+proc caprow {x units} {
+    global y
+    set below [channel top [lmap unit $units {lindex $unit 1}]]
+    set plate [expr {$y + [u 1.0]}]
+    set top $plate
+    set drops {}
+    foreach unit $units {
+        lassign $unit w t b
+        set generated [generate cap_mim_m3_1 mimcap [list w $w l $w]]
+        lassign [lindex $generated 1] c0 c1 c2 c3
+        lassign [lindex $generated 2] m0 m1 m2 m3
+        set mx [expr {$x + $m0 - $c0}]
+        set my [expr {$plate + $m1 - $c1}]
+        place $generated $mx $my
+        set cx [expr {$mx + ($m2 - $m0) / 2}]
+        pin $below $t $cx [expr {$my + 100}]
+        lappend drops [list $b $cx [expr {$my + $m3 - $m1 - 100}]]
+        set top [expr {max($top, $plate + $c3 - $c1)}]
+        incr x [expr {$c2 - $c0 + [u 1.5]}]
+    }
+    set y [expr {$top + [u 1.0]}]
+    set above [channel bottom [lmap unit $units {lindex $unit 2}]]
+    foreach drop $drops {pin $above {*}$drop}
+    return [expr {$x - [u 1.5]}]
+}
+
+# 7 x 7 common centroid: Ci1 of each side on a checkerboard, the small
+# capacitors around the spare unit at the centre, dummies around the array
+proc unit {r c} {
+    if {$r == 0 || $r == 8 || $c == 0 || $c == 8} {return {VSS VSS}}
+    set i [expr {$r - 1}]
+    set j [expr {$c - 1}]
+    if {$i == 3 && $j == 3} {return {VSS VSS}}
+    if {abs($i - 3) <= 1 && abs($j - 3) <= 1} {
+        switch -- $i$j {
+            22 - 44 {return {tp bsp}}
+            24 - 42 {return {tp brp}}
+            23 - 43 {return {tn bsn}}
+            32 - 34 {return {tn brn}}
+        }
+    }
+    if {($i + $j) % 2} {return {sn outp}}
+    return {sp outn}
+}
+
+# channel drawing and risers
+
+proc draw {risers xswitch} {
+    global pins kinds style order reach
+    foreach name [array names pins] {
+        set kind $kinds($name)
+        dict with style($kind) {}
+        array unset span
+        foreach p $pins($name) {
+            lassign $p net x y0
+            set ty [track $name $net]
+            set hw [expr {$dropwidth / 2}]
+            set end [expr {$ty + ($ty > $y0 ? 1 : -1) * ($viasize / 2 + 30)}]
+            rect $drop [expr {$x - $hw}] $y0 [expr {$x + $hw}] $end
+            if {$pad ne ""} {
+                lassign $pad layer pw ph
+                rect $layer [expr {$x - $pw / 2}] [expr {$ty - $ph / 2}] \
+                    [expr {$x + $pw / 2}] [expr {$ty + $ph / 2}]
+            }
+            square $via $x $ty $viasize
+            lappend span($net) $x
+        }
+        foreach net $order($name) {
+            set ty [track $name $net]
+            set x0 [expr {[tcl::mathfunc::min {*}$span($net)] - 80}]
+            set x1 [expr {[tcl::mathfunc::max {*}$span($net)] + 80}]
+            set lo [expr {$ty - $width / 2}]
+            set hi [expr {$ty + $width / 2}]
+            if {![dict exists $risers $net]} {
+                rect $track $x0 $lo $x1 $hi
+                continue
+            }
+            set rx [dict get $risers $net]
+            if {$kind eq "top"} {
+                # metal3 crosses the risers, so the track moves to metal4 first
+                rect metal3 $x0 $lo [expr {$xswitch + 72}] $hi
+                square via3 $xswitch $ty 64
+                rect metal4 [expr {$xswitch - 72}] $lo [expr {$rx + 80}] $hi
+            } else {
+                rect $track $x0 $lo [expr {$rx + 80}] $hi
+            }
+            square $riser $rx $ty $risersize
+            lappend reach($net) $ty
+        }
+    }
+}
+
+# floorplan: capacitor array, switches above it, OTA on top, risers on the right
+
+# a failed step must stop make, not leave magic at its prompt
+set failed [catch {
+    set ports {INP INN VREF VCMI VOCM outp outn vbn vbnc vbp vbpc ck1 ck1d ck2 ck2d ch1 ch2 da db rst VDD VSS}
+    set channels {}
+    set y 0
+    set extent 0
+
+    for {set r 0} {$r < 9} {incr r} {
+        set units {}
+        for {set c 0} {$c < 9} {incr c} {lappend units [list 22.2 {*}[unit $r $c]]}
+        set extent [caprow 0 $units]
+    }
+    set xswitch [expr {$extent + [u 1.0]}]
+    set axis [expr {$extent / 2}]
+
+    # cmfb sampling capacitors, 10 um units
+    caprow [expr {$axis - [u 30]}] {{10 ap a} {10 an a} {10 bp b} {10 bn b}}
+    set y [expr {$y + [u 3.0]}]
+
+    # risers: one metal3 line a net that leaves its channel
+    set seen {}
+    foreach name $channels {lappend seen {*}$order($name)}
+    set risers {}
+    set x [expr {$extent + [u 3.0]}]
+    foreach net [lsort -unique $seen] {
+        if {[llength [lsearch -all -exact $seen $net]] > 1 || $net in $ports} {
+            dict set risers $net $x
+            incr x 160
+        }
+    }
+    draw $risers $xswitch
+    dict for {net rx} $risers {
+        set lo [expr {[tcl::mathfunc::min {*}$reach($net)] - 100}]
+        set hi [expr {[tcl::mathfunc::max {*}$reach($net)] + 100}]
+        rect metal3 [expr {$rx - 40}] $lo [expr {$rx + 40}] $hi
+        if {$net in $ports} {
+            box values [expr {$rx - 40}] [expr {$hi - 80}] [expr {$rx + 40}] $hi
+            label $net c metal3
+            port make
+        }
+    }
+
+    select top cell
+    gds write [file join $build integ1.gds]
+    puts "integ1: [llength $channels] channels, [dict size $risers] risers"
+} message]
+if {$failed} {
+    puts stderr "integ1: $message"
+    exit 1
+}
+quit -noprompt
