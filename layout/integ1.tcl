@@ -31,17 +31,16 @@ set count 0
 
 proc generate {model layer parameters} {
     global scratch count
-    box values $scratch 0 $scratch 0
-    set name g[incr count]
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
-    select cell $name
+    set x [expr {$scratch - [incr count] * [u 100]}]
+    box values $x 0 $x 0
+    magic::gencell sky130::sky130_fd_pr__$model g$count {*}$parameters
+    select cell g$count
     set cell [box values]
     select clear
-    box values {*}$cell
     select area $layer
     set shape [select bbox]
     select clear
-    return [list $name $cell $shape]
+    return [list g$count $cell $shape]
 }
 
 proc place {generated x y} {
@@ -161,7 +160,7 @@ proc row {axis well tapnet devices} {
     }
     rect [lindex $layers 0] [expr {$left - [u 1.5]}] $tap [expr {$right + [u 0.5]}] [expr {$tap + 94}]
     rect [lindex $layers 1] [expr {$left - [u 1.3]}] [expr {$tap + 30}] [expr {$right + [u 0.3]}] [expr {$tap + 64}]
-    rect locali [expr {$left - [u 1.3]}] [expr {$tap + 22}] [expr {$right + [u 0.3]}] [expr {$tap + 72}]
+    rect locali [expr {$left - [u 1.4]}] [expr {$tap + 22}] [expr {$right + [u 0.4]}] [expr {$tap + 72}]
     set tx [expr {$left - [u 1.0]}]
     square mcon $tx [expr {$tap + 47}] 34
     rect metal1 [expr {$tx - 23}] [expr {$tap + 18}] [expr {$tx + 23}] [expr {$tap + 76}]
@@ -171,7 +170,7 @@ proc row {axis well tapnet devices} {
 
 # a p+ ring around a region, tied to VSS in the region's first channel
 proc ring {x0 y0 x1 y1 first} {
-    foreach {layer inset} {psd 0 psc 30 locali 22 mcon 30 metal1 18} {
+    foreach {layer inset} {psd 0 psc 30 locali 10 mcon 30 metal1 18} {
         set a [expr {$x0 + $inset}]
         set b [expr {$y0 + $inset}]
         set c [expr {$x1 - $inset}]
@@ -296,6 +295,88 @@ proc draw {risers xswitch} {
     }
 }
 
+# device rows, bottom row first; W and L per finger in um as in the leaf
+# cells, fingers = mult, so that netgen sums the fingers back to the schematic
+
+# sw_n switches and the input chopper, the chopper pairs mirrored about the axis
+set switch_n {nmos VSS {
+    {s6p nfet_01v8 1 0.15 1 brp db VSS}
+    {s7p nfet_01v8 1 0.15 1 sp rst VCMI}
+    {s2p nfet_01v8 1 0.15 1 tp ck2 sp}
+    {s1p nfet_01v8 1 0.15 1 tp ck1 VCMI}
+    {in1 nfet_01v8 1 0.15 1 ip ch1 sp}
+    {in3 nfet_01v8 1 0.15 1 in ch2 sp}
+    {in4 nfet_01v8 1 0.15 1 sn ch2 ip}
+    {in2 nfet_01v8 1 0.15 1 sn ch1 in}
+    {s1n nfet_01v8 1 0.15 1 VCMI ck1 tn}
+    {s2n nfet_01v8 1 0.15 1 sn ck2 tn}
+    {s7n nfet_01v8 1 0.15 1 VCMI rst sn}
+    {s6n nfet_01v8 1 0.15 1 VSS da brn}
+}}
+
+# sw_tg gates: clock inverter and pass device of each, p side left of the axis
+set gates {
+    s5p brp VREF da
+    s4p bsp INP ck2d
+    s3p bsp INN ck1d
+    s8 outp outn rst
+    s3n INP bsn ck1d
+    s4n INN bsn ck2d
+    s5n VREF brn db
+}
+set gate_n {}
+set gate_p {}
+foreach {name a b clock} $gates {
+    lappend gate_n [list i$name nfet_01v8 0.5 0.15 1 ckb$name $clock VSS] \
+        [list t$name nfet_01v8_lvt 2 0.15 1 $a $clock $b]
+    lappend gate_p [list i$name pfet_01v8 1 0.15 1 ckb$name $clock VDD] \
+        [list t$name pfet_01v8_lvt 4 0.35 1 $a ckb$name $b]
+}
+
+# output chopper (o) and cmfb (f); each chopper's inverters close its ends
+set chopper_n {nmos VSS {
+    {o9 nfet_01v8 0.5 0.15 1 ob1 ch1 VSS}
+    {o1 nfet_01v8_lvt 8 0.15 1 op ch1 outp}
+    {o5 nfet_01v8_lvt 8 0.15 1 on ch2 outp}
+    {o7 nfet_01v8_lvt 8 0.15 1 outn ch2 op}
+    {o3 nfet_01v8_lvt 8 0.15 1 outn ch1 on}
+    {o10 nfet_01v8 0.5 0.15 1 VSS ch2 ob2}
+    {f21 nfet_01v8 0.5 0.15 1 fb1 ch1 VSS}
+    {f1 nfet_01v8_lvt 2 0.15 1 outp ch1 ap}
+    {f6 nfet_01v8_lvt 2 0.15 1 ap ch2 VOCM}
+    {f16 nfet_01v8_lvt 2 0.15 1 bp ch1 VOCM}
+    {f11 nfet_01v8_lvt 2 0.15 1 outp ch2 bp}
+    {f5 nfet_01v8_lvt 4 0.15 1 a ch1 vcmc}
+    {f10 nfet_01v8_lvt 4 0.15 1 a ch2 vbn}
+    {f20 nfet_01v8_lvt 4 0.15 1 vbn ch1 b}
+    {f15 nfet_01v8_lvt 4 0.15 1 vcmc ch2 b}
+    {f13 nfet_01v8_lvt 2 0.15 1 bn ch2 outn}
+    {f18 nfet_01v8_lvt 2 0.15 1 VOCM ch1 bn}
+    {f8 nfet_01v8_lvt 2 0.15 1 VOCM ch2 an}
+    {f3 nfet_01v8_lvt 2 0.15 1 an ch1 outn}
+    {f22 nfet_01v8 0.5 0.15 1 VSS ch2 fb2}
+}}
+
+# W = 16 pass devices as two fingers of 8
+set chopper_p {pmos VDD {
+    {o9 pfet_01v8 1 0.15 1 ob1 ch1 VDD}
+    {o1 pfet_01v8_lvt 8 0.35 2 op ob1 outp}
+    {o5 pfet_01v8_lvt 8 0.35 2 on ob2 outp}
+    {o7 pfet_01v8_lvt 8 0.35 2 op ob2 outn}
+    {o3 pfet_01v8_lvt 8 0.35 2 on ob1 outn}
+    {o10 pfet_01v8 1 0.15 1 VDD ch2 ob2}
+    {f21 pfet_01v8 1 0.15 1 fb1 ch1 VDD}
+    {f1 pfet_01v8_lvt 4 0.35 1 outp fb1 ap}
+    {f6 pfet_01v8_lvt 4 0.35 1 ap fb2 VOCM}
+    {f16 pfet_01v8_lvt 4 0.35 1 bp fb1 VOCM}
+    {f11 pfet_01v8_lvt 4 0.35 1 outp fb2 bp}
+    {f13 pfet_01v8_lvt 4 0.35 1 bn fb2 outn}
+    {f18 pfet_01v8_lvt 4 0.35 1 VOCM fb1 bn}
+    {f8 pfet_01v8_lvt 4 0.35 1 VOCM fb2 an}
+    {f3 pfet_01v8_lvt 4 0.35 1 an fb1 outn}
+    {f22 pfet_01v8 1 0.15 1 VDD ch2 fb2}
+}}
+
 # floorplan: capacitor array, switches above it, OTA on top, risers on the right
 
 # a failed step must stop make, not leave magic at its prompt
@@ -316,6 +397,9 @@ set failed [catch {
     # cmfb sampling capacitors, 10 um units
     caprow [expr {$axis - [u 30]}] {{10 ap a} {10 an a} {10 bp b} {10 bn b}}
     set y [expr {$y + [u 3.0]}]
+
+    region $axis [list $switch_n [list nmos VSS $gate_n] $chopper_n \
+        [list pmos VDD $gate_p] $chopper_p]
 
     # risers: one metal3 line a net that leaves its channel
     set seen {}
