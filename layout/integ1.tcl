@@ -146,25 +146,38 @@ proc row {axis well tapnet devices} {
         incr x [expr {$x1 - $x0 + $gap}]
     }
     set right [expr {$x - $gap}]
+
+    # taps under the row, and above it where the diffusion would sit more
+    # than the latch-up distance from the lower strip
+    set taps [list $below $tap]
     set y [expr {$top + [u 0.6]}]
+    set welltop [expr {$top + [u 0.8]}]
+    if {$top - $bottom > [u 10]} {
+        set at [expr {$top + [u 0.9]}]
+        lappend taps above $at
+        set welltop [expr {$at + 94 + [u 0.4]}]
+        set y [expr {$welltop + [u 0.2]}]
+        lappend gates $tapnet
+    }
     set above [channel device $gates]
     foreach gate $pending {pin $above {*}$gate}
-
-    # tap strip under the row, contacted at its left end
     if {$well eq "nmos"} {
         set layers {psd psc}
     } else {
         set layers {nsd nsc}
         rect nwell [expr {$left - [u 2.0]}] [expr {$tap - [u 0.4]}] \
-            [expr {$right + [u 1.0]}] [expr {$top + [u 0.8]}]
+            [expr {$right + [u 1.0]}] $welltop
     }
-    rect [lindex $layers 0] [expr {$left - [u 1.5]}] $tap [expr {$right + [u 0.5]}] [expr {$tap + 94}]
-    rect [lindex $layers 1] [expr {$left - [u 1.3]}] [expr {$tap + 30}] [expr {$right + [u 0.3]}] [expr {$tap + 64}]
-    rect locali [expr {$left - [u 1.4]}] [expr {$tap + 22}] [expr {$right + [u 0.4]}] [expr {$tap + 72}]
-    set tx [expr {$left - [u 1.0]}]
-    square mcon $tx [expr {$tap + 47}] 34
-    rect metal1 [expr {$tx - 23}] [expr {$tap + 18}] [expr {$tx + 23}] [expr {$tap + 76}]
-    pin $below $tapnet $tx [expr {$tap + 47}]
+    foreach {name at} $taps {
+        if {$name eq "above"} {set name $above}
+        rect [lindex $layers 0] [expr {$left - [u 1.5]}] $at [expr {$right + [u 0.5]}] [expr {$at + 94}]
+        rect [lindex $layers 1] [expr {$left - [u 1.3]}] [expr {$at + 30}] [expr {$right + [u 0.3]}] [expr {$at + 64}]
+        rect locali [expr {$left - [u 1.4]}] [expr {$at + 22}] [expr {$right + [u 0.4]}] [expr {$at + 72}]
+        set tx [expr {$left - [u 1.0]}]
+        square mcon $tx [expr {$at + 47}] 34
+        rect metal1 [expr {$tx - 23}] [expr {$at + 18}] [expr {$tx + 23}] [expr {$at + 76}]
+        pin $name $tapnet $tx [expr {$at + 47}]
+    }
     lappend rows [list $left $right]
 }
 
@@ -377,6 +390,44 @@ set chopper_p {pmos VDD {
     {f22 pfet_01v8 1 0.15 1 VDD ch2 fb2}
 }}
 
+# ota1: sinks and cascodes in ABBA halves, the odd-finger halves mirrored
+set ota {
+    {nmos VSS {
+        {m3a nfet_01v8 4 2 3 VSS vbn fn}
+        {m4a nfet_01v8 4 2 3 VSS vbn fp}
+        {m7 nfet_01v8 4 2 5 VSS vcmc fn}
+        {m8 nfet_01v8 4 2 5 fp vcmc VSS}
+        {m4b nfet_01v8 4 2 3 fp vbn VSS}
+        {m3b nfet_01v8 4 2 3 fn vbn VSS}
+    }}
+    {nmos VSS {
+        {m5a nfet_01v8 8 2 3 fn vbnc on}
+        {m6a nfet_01v8 8 2 3 fp vbnc op}
+        {m6b nfet_01v8 8 2 3 op vbnc fp}
+        {m5b nfet_01v8 8 2 3 on vbnc fn}
+    }}
+    {pmos tail {
+        {m1a pfet_01v8_lvt 20 1 2 tail ip fn}
+        {m2a pfet_01v8_lvt 20 1 2 tail in fp}
+        {m2b pfet_01v8_lvt 20 1 2 tail in fp}
+        {m1b pfet_01v8_lvt 20 1 2 tail ip fn}
+    }}
+    {pmos VDD {
+        {m11a pfet_01v8 8 1 3 pa vbpc on}
+        {m12a pfet_01v8 8 1 3 pb vbpc op}
+        {m12b pfet_01v8 8 1 3 op vbpc pb}
+        {m11b pfet_01v8 8 1 3 on vbpc pa}
+    }}
+    {pmos VDD {
+        {m0a pfet_01v8 8 2 5 VDD vbp tail}
+        {m9a pfet_01v8 8 2 3 VDD vbp pa}
+        {m10a pfet_01v8 8 2 3 VDD vbp pb}
+        {m10b pfet_01v8 8 2 3 pb vbp VDD}
+        {m9b pfet_01v8 8 2 3 pa vbp VDD}
+        {m0b pfet_01v8 8 2 5 tail vbp VDD}
+    }}
+}
+
 # floorplan: capacitor array, switches above it, OTA on top, risers on the right
 
 # a failed step must stop make, not leave magic at its prompt
@@ -400,6 +451,7 @@ set failed [catch {
 
     region $axis [list $switch_n [list nmos VSS $gate_n] $chopper_n \
         [list pmos VDD $gate_p] $chopper_p]
+    region $axis $ota
 
     # risers: one metal3 line a net that leaves its channel
     set seen {}
