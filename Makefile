@@ -4,7 +4,7 @@ CONFIG := signoff/chopmod.toml
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist layout test convert check clean
+.PHONY: all netlist layout picture test convert check clean
 
 all: netlist
 
@@ -14,6 +14,11 @@ netlist:
 layout:
 	rm -f build/layout/integ1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl </dev/null
+
+# the picture in doc/ is committed; remake it after a layout change
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/integ1.gds -rd png=doc/integ1.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 test: netlist
 	tclsh tests/all.tcl

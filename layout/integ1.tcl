@@ -1,12 +1,12 @@
-# first integrator drawn with the kit's magic device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
-# every coordinate is in magic internal units, 200 to the micron
+# first integrator drawn with the kit's magic device generators into build/layout/integ1.gds
+# every coordinate below is in magic internal units, 200 to the micron
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
 file mkdir $build
 
 drc off
+units internal
 snap internal
 load integ1
 
@@ -89,8 +89,6 @@ proc pin {name net x y} {
     global pins
     lappend pins($name) [list $net $x $y]
 }
-
-proc uniq {list} {lsort -unique $list}
 
 # device rows
 
@@ -393,38 +391,48 @@ set chopper_p {pmos VDD {
 # ota1: sinks and cascodes in ABBA halves, the odd-finger halves mirrored
 set ota {
     {nmos VSS {
+        {d nfet_01v8 4 2 1 VSS VSS VSS}
         {m3a nfet_01v8 4 2 3 VSS vbn fn}
         {m4a nfet_01v8 4 2 3 VSS vbn fp}
         {m7 nfet_01v8 4 2 5 VSS vcmc fn}
         {m8 nfet_01v8 4 2 5 fp vcmc VSS}
         {m4b nfet_01v8 4 2 3 fp vbn VSS}
         {m3b nfet_01v8 4 2 3 fn vbn VSS}
+        {d nfet_01v8 4 2 1 VSS VSS VSS}
     }}
     {nmos VSS {
+        {d nfet_01v8 8 2 1 VSS VSS VSS}
         {m5a nfet_01v8 8 2 3 fn vbnc on}
         {m6a nfet_01v8 8 2 3 fp vbnc op}
         {m6b nfet_01v8 8 2 3 op vbnc fp}
         {m5b nfet_01v8 8 2 3 on vbnc fn}
+        {d nfet_01v8 8 2 1 VSS VSS VSS}
     }}
     {pmos tail {
+        {d pfet_01v8_lvt 20 1 1 tail tail tail}
         {m1a pfet_01v8_lvt 20 1 2 tail ip fn}
         {m2a pfet_01v8_lvt 20 1 2 tail in fp}
         {m2b pfet_01v8_lvt 20 1 2 tail in fp}
         {m1b pfet_01v8_lvt 20 1 2 tail ip fn}
+        {d pfet_01v8_lvt 20 1 1 tail tail tail}
     }}
     {pmos VDD {
+        {d pfet_01v8 8 1 1 VDD VDD VDD}
         {m11a pfet_01v8 8 1 3 pa vbpc on}
         {m12a pfet_01v8 8 1 3 pb vbpc op}
         {m12b pfet_01v8 8 1 3 op vbpc pb}
         {m11b pfet_01v8 8 1 3 on vbpc pa}
+        {d pfet_01v8 8 1 1 VDD VDD VDD}
     }}
     {pmos VDD {
+        {d pfet_01v8 8 2 1 VDD VDD VDD}
         {m0a pfet_01v8 8 2 5 VDD vbp tail}
         {m9a pfet_01v8 8 2 3 VDD vbp pa}
         {m10a pfet_01v8 8 2 3 VDD vbp pb}
         {m10b pfet_01v8 8 2 3 pb vbp VDD}
         {m9b pfet_01v8 8 2 3 pa vbp VDD}
         {m0b pfet_01v8 8 2 5 tail vbp VDD}
+        {d pfet_01v8 8 2 1 VDD VDD VDD}
     }}
 }
 
@@ -443,10 +451,12 @@ set failed [catch {
         set extent [caprow 0 $units]
     }
     set xswitch [expr {$extent + [u 1.0]}]
-    set axis [expr {$extent / 2}]
+
+    # the device regions sit over the right of the array, near the risers
+    set axis [expr {$extent - [u 36]}]
 
     # cmfb sampling capacitors, 10 um units
-    caprow [expr {$axis - [u 30]}] {{10 ap a} {10 an a} {10 bp b} {10 bn b}}
+    caprow [expr {$axis - [u 25]}] {{10 ap a} {10 an a} {10 bp b} {10 bn b}}
     set y [expr {$y + [u 3.0]}]
 
     region $axis [list $switch_n [list nmos VSS $gate_n] $chopper_n \
