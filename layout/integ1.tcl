@@ -344,14 +344,8 @@ foreach {name a b clock} $gates {
         [list t$name pfet_01v8_lvt 4 0.35 1 $a ckb$name $b]
 }
 
-# output chopper (o) and cmfb (f); each chopper's inverters close its ends
+# output chopper (o) centred on the axis between the two halves of the cmfb (f)
 set chopper_n {nmos VSS {
-    {o9 nfet_01v8 0.5 0.15 1 ob1 ch1 VSS}
-    {o1 nfet_01v8_lvt 8 0.15 1 op ch1 outp}
-    {o5 nfet_01v8_lvt 8 0.15 1 on ch2 outp}
-    {o7 nfet_01v8_lvt 8 0.15 1 outn ch2 op}
-    {o3 nfet_01v8_lvt 8 0.15 1 outn ch1 on}
-    {o10 nfet_01v8 0.5 0.15 1 VSS ch2 ob2}
     {f21 nfet_01v8 0.5 0.15 1 fb1 ch1 VSS}
     {f1 nfet_01v8_lvt 2 0.15 1 outp ch1 ap}
     {f6 nfet_01v8_lvt 2 0.15 1 ap ch2 VOCM}
@@ -359,6 +353,12 @@ set chopper_n {nmos VSS {
     {f11 nfet_01v8_lvt 2 0.15 1 outp ch2 bp}
     {f5 nfet_01v8_lvt 4 0.15 1 a ch1 vcmc}
     {f10 nfet_01v8_lvt 4 0.15 1 a ch2 vbn}
+    {o9 nfet_01v8 0.5 0.15 1 ob1 ch1 VSS}
+    {o1 nfet_01v8_lvt 8 0.15 1 op ch1 outp}
+    {o5 nfet_01v8_lvt 8 0.15 1 on ch2 outp}
+    {o7 nfet_01v8_lvt 8 0.15 1 outn ch2 op}
+    {o3 nfet_01v8_lvt 8 0.15 1 outn ch1 on}
+    {o10 nfet_01v8 0.5 0.15 1 VSS ch2 ob2}
     {f20 nfet_01v8_lvt 4 0.15 1 vbn ch1 b}
     {f15 nfet_01v8_lvt 4 0.15 1 vcmc ch2 b}
     {f13 nfet_01v8_lvt 2 0.15 1 bn ch2 outn}
@@ -370,17 +370,17 @@ set chopper_n {nmos VSS {
 
 # W = 16 pass devices as two fingers of 8
 set chopper_p {pmos VDD {
+    {f21 pfet_01v8 1 0.15 1 fb1 ch1 VDD}
+    {f1 pfet_01v8_lvt 4 0.35 1 outp fb1 ap}
+    {f6 pfet_01v8_lvt 4 0.35 1 ap fb2 VOCM}
+    {f16 pfet_01v8_lvt 4 0.35 1 bp fb1 VOCM}
+    {f11 pfet_01v8_lvt 4 0.35 1 outp fb2 bp}
     {o9 pfet_01v8 1 0.15 1 ob1 ch1 VDD}
     {o1 pfet_01v8_lvt 8 0.35 2 op ob1 outp}
     {o5 pfet_01v8_lvt 8 0.35 2 on ob2 outp}
     {o7 pfet_01v8_lvt 8 0.35 2 op ob2 outn}
     {o3 pfet_01v8_lvt 8 0.35 2 on ob1 outn}
     {o10 pfet_01v8 1 0.15 1 VDD ch2 ob2}
-    {f21 pfet_01v8 1 0.15 1 fb1 ch1 VDD}
-    {f1 pfet_01v8_lvt 4 0.35 1 outp fb1 ap}
-    {f6 pfet_01v8_lvt 4 0.35 1 ap fb2 VOCM}
-    {f16 pfet_01v8_lvt 4 0.35 1 bp fb1 VOCM}
-    {f11 pfet_01v8_lvt 4 0.35 1 outp fb2 bp}
     {f13 pfet_01v8_lvt 4 0.35 1 bn fb2 outn}
     {f18 pfet_01v8_lvt 4 0.35 1 VOCM fb1 bn}
     {f8 pfet_01v8_lvt 4 0.35 1 VOCM fb2 an}
