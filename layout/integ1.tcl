@@ -463,7 +463,7 @@ set failed [catch {
         [list pmos VDD $gate_p] $chopper_p]
     region $axis $ota
 
-    # risers: one metal3 line a net that leaves its channel
+    # risers: a metal3 line for each net that leaves its channel or is a port
     set seen {}
     foreach name $channels {lappend seen {*}$order($name)}
     set risers {}
