@@ -1,76 +1,111 @@
-* noise: in-band input noise estimated from .noise, kT/C and sampled OTA1 shares
+* noise: in-band input noise of the first integrator, an estimate from .noise of the differential charge
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vref vref 0 {vref}
 vcm cm 0 dc 0.9 ac 1
-vhi hi 0 {vdd}
 
-* phase 2 held: ck2, ck2d and ch1 high, the rest low, through kit buffers
-xb1 hi 0 0 vddb vddb high sky130_fd_sc_hd__buf_2
-xb2 0 0 0 vddb vddb low sky130_fd_sc_hd__buf_2
+* phase lines through kit buffers, held in phase 1 or, with hold2 = 1, in phase 2; bit high,
+* so da joins phase 1 and db phase 2
+.param hold2=0
+vone one 0 {vdd}
+vph1 p1 0 {vdd*(1-hold2)}
+vph2 p2 0 {vdd*hold2}
+xbh one 0 0 vddb vddb high sky130_fd_sc_hd__buf_2
+xbl 0 0 0 vddb vddb low sky130_fd_sc_hd__buf_2
+xb1 p1 0 0 vddb vddb phase1 sky130_fd_sc_hd__buf_2
+xb2 p2 0 0 vddb vddb phase2 sky130_fd_sc_hd__buf_2
 
-* bias and common modes from the bias cell
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/wire_loads.spice
 xbias vref high low vbn vbnc vbp vbpc vcmi vocm ready vdd 0 bias
+xi1 cm cm vref vcmi vocm x1p x1n vbn vbnc vbp vbpc phase1 phase1 phase2 phase2 high low phase1 phase2 low vdd 0 integ1
+xw x1p x1n 0 0 vbn vbnc vbp vbpc vcmi vocm phase1 phase1 phase2 phase2 high low 0 phase1 phase2 low 0 wire_loads
 
-* sampling network in phase 1: input switch, 2 pF, op-amp-side switch to vcmi
-xs1 bs cm high vdd 0 sw_tg
-xcs ts bs sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
-xs2 ts vcmi high 0 sw_n
+* operating point only: noiseless 1 GH inductors close the dc loops that the clock closes in
+* the circuit, with the summing nodes at vcmi and the outputs at vocm, and are open at every
+* frequency that the analysis integrates
+lfp x1n shp 1e9
+esp shp xi1.sp vocm vcmi 1
+lfn x1p shn 1e9
+esn shn xi1.sn vocm vcmi 1
+bserv serv 0 v = max(0, min(v(vdd), v(vbn) + 10*((v(x1p)+v(x1n))/2 - v(vocm))))
+lcm serv xi1.vcmc 1e9
 
-* the first integrator in phase 2, from its own leaf cells
-xota ip in vcmc vbn vbnc vbp vbpc op on vdd 0 ota1
-xchin sp sn ip in high low 0 chop_in
-xchout op on outp outn high low vdd 0 chop_out
-xcmfb outp outn vcmc vocm vbn high low vdd 0 cmfb
-xcip sp outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=20 m=20
-xcin sn outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=20 m=20
-xcsp tp bsp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
-xcrp tp brp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
-xcsn tn bsn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
-xcrn tn brn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
-xs2p tp sp high 0 sw_n
-xs2n tn sn high 0 sw_n
-xs4p bsp cm high vdd 0 sw_tg
-xs4n bsn cm high vdd 0 sw_tg
-xs5p brp vref high vdd 0 sw_tg
-xs6n brn 0 high 0 sw_n
-cl1 outp 0 0.6p
-cl2 outn 0 0.6p
+* The beta multiplier also has a zero-current state, and at some corners the operating point
+* landed there, held by a common-mode servo driven below ground that opened the cmfb switch
+* to vbn. The servo is clamped to the rails, the guesses below lead to the working state, and
+* the control section checks that it got there.
+.nodeset v(vbn)=0.75 v(vbnc)=1.1 v(vbp)={vdd-1.25} v(vbpc)={vdd-1.55} v(xi1.vcmc)=0.75
 
-* operating point only: noiseless inductors close dc loops that the clock closes in the circuit
-lfp outn shp 1e9
-vsp shp sp 0.45
-lfn outp shn 1e9
-vsn shn sn 0.45
-bserv serv 0 v = v(vbn) + 10*((v(outp)+v(outn))/2 - v(vocm))
-lcm serv vcmc 1e9
+* Differential charge on the top plates, (Cs1 + Cr1) v(tp) - Cs1 v(bsp) - Cr1 v(brp) less the
+* same on the n side, over 2 Cs1: the differential input that would move x1 as far. Noise that
+* reaches both sides alike, as from the bias lines, cancels here as it does in the integrator.
+eqs1 q1 0 xi1.tp xi1.bsp 0.5
+eqr1 q2 q1 xi1.tp xi1.brp 0.5
+eqs2 q3 q2 xi1.bsn xi1.tn 0.5
+eqr2 q q3 xi1.brn xi1.tn 0.5
 
 .control
-* phase 1: noise across Cs1 while it samples, integrated over all frequencies
+* Phase 1: the charge that the top plates keep when ck1 opens, over all frequencies. Phase 2:
+* the charge that they keep when ck2 opens, which the integrating capacitors miss. OTA1's
+* noise below the chop frequency is moved to fs/2 by the choppers, so phase 2 starts at 1 MHz.
+* At ss_cold a second operating point on the same circuit failed to converge where the first
+* did, so every analysis below starts from a reset circuit, which also makes the operating
+* point that is checked the same as the one that .noise finds.
+set working = 1
 op
-noise v(ts,bs) vcm dec 20 1 100g 1
+let offset = abs((v(x1p) + v(x1n))/2 - v(vocm))
+if offset > 0.01
+  set working = 0
+end
+if v(vbn) < 0.4
+  set working = 0
+end
+reset
+noise v(q) vcm dec 20 1 100g 1
 let sampled = onoise_total
 set sampled_rms = "$&sampled"
 
-* phase 2: Cs1 keeps the charge across it when ck2 opens, OTA1's wideband noise filtered
-* by the switches; noise below the chop frequency is moved out of band by the chopper
+alterparam hold2 = 1
+reset
 op
-noise v(tp,bsp) vcm dec 20 1meg 100g 1
-let plates = onoise_total
-set plates_rms = "$&plates"
+let offset = abs((v(x1p) + v(x1n))/2 - v(vocm))
+if offset > 0.01
+  set working = 0
+end
+if v(vbn) < 0.4
+  set working = 0
+end
+reset
+noise v(q) vcm dec 20 1meg 100g 1
+let sampled = $sampled_rms
+let held = onoise_total
+let amplifier = 0
+foreach device xm0.msky130_fd_pr__pfet_01v8 xm9.msky130_fd_pr__pfet_01v8 xm10.msky130_fd_pr__pfet_01v8 xm11.msky130_fd_pr__pfet_01v8 xm12.msky130_fd_pr__pfet_01v8 xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__nfet_01v8 xm8.msky130_fd_pr__nfet_01v8
+  let amplifier = amplifier + onoise_total.m.xi1.xota.$device^2
+end
 
-* input-referred per cycle, with Cs1 = Cr1 on both sides: the noise across one capacitor
-* from each phase; in band over OSR
-let ktc = sqrt($sampled_rms^2/128)*1e6
-let ota = sqrt($plates_rms^2/128)*1e6
-let total = sqrt(ktc^2 + ota^2)
-let sampled_uv = $sampled_rms*1e6
-let plates_uv = $plates_rms*1e6
-echo "sampled_ktc_rms_uv = $&sampled_uv"
-echo "phase2_cap_rms_uv = $&plates_uv"
-echo "ktc_uv = $&ktc"
-echo "ota1_uv = $&ota"
-echo "vn_uv = $&total"
+* In band over OSR = 128. OTA1's share is its own devices in phase 2, and the kT/C share is every
+* other device of both phases. By hand at tt, OTA1's input devices carry 55 uA at 0.59 mS each
+* (moderate inversion) and its sinks and sources add 2.6 times that in noise current, so with a
+* feedback factor of 0.82 and about 4 pF of load 2kT(2/3)(1 + 2.6)(0.82)/(4 pF) gives 63 uV rms
+* per sample across the summing nodes. Both phases' kT/C give 2kT/(Cs1 OSR), 5.7 uV in band.
+let ota = sqrt(amplifier/128)*1e6
+let ktc = sqrt((sampled^2 + held^2 - amplifier)/128)*1e6
+let total = sqrt((sampled^2 + held^2)/128)*1e6
+let sampled_uv = sampled*1e6
+let held_uv = held*1e6
+let amplifier_uv = sqrt(amplifier)*1e6
+if $working
+  echo "phase1_rms_uv = $&sampled_uv"
+  echo "phase2_rms_uv = $&held_uv"
+  echo "ota1_rms_uv = $&amplifier_uv"
+  echo "ktc_uv = $&ktc"
+  echo "ota1_uv = $&ota"
+  echo "vn_uv = $&total"
+else
+  echo "noise: the bias or OTA1 is off at an operating point, so no figure"
+end
 .endc
 .end
