@@ -159,22 +159,29 @@ bench at tt. Its findings follow.
        the chopper flip-flop remain (doc/failures.rst) and are counted.
      - convert prints wrong_decisions, late_bit_changes and chopper_faults,
        held at 0 at tt by rows of the project's own (chopper_faults still
-       pending); wake prints the same counts. The offset bench has no
-       comparator and has no count yet.
+       pending); wake prints the same counts. The offset bench counts wrong
+       x1 steps, chopper faults and DAC-select faults per sample
+       (scripts/steps.tcl, tests/steps.test), with rows of the project's own.
    * - L2
      - OTA1 gain is 47.8 dB at ss_hot and 53.5 dB at ff_hot.
      - serious
-     - Not mended yet.
+     - Cause found: at 105 C the constant-gm bias raises every vdsat beyond
+       what the stack holds. A redesign with OTA1's own gate lines at lower
+       density reaches 65.7 dB at ss_hot in block runs; not in the design
+       yet, because the layout and the whole-modulator runs must follow.
      - ota1 row, pending.
    * - L3
      - OTA2's common-mode loop shows 30 degrees at ss_cold.
      - serious
-     - Not mended yet.
-     - loop row, pending.
+     - The CMFB switches to vcmc are lvt devices of W = 4, with matched
+       refresh switches; 68.9 degrees at ss_cold.
+     - loop rows at every corner.
    * - L4
      - The OTA1 noise share is five times a hand estimate.
      - serious
-     - Not mended yet.
+     - The noise bench takes the differential charge of both sides; OTA1's
+       share is 6.6 uV at tt against a hand estimate of 63 uV per sample
+       (74 uV from .noise, with flicker noise of the sinks).
      - noise bench (stretch row).
    * - L5
      - The check took 90.6 minutes, most of it in 25 conversions.
@@ -186,13 +193,15 @@ bench at tt. Its findings follow.
    * - L6
      - The phase-margin fit returns the top of its damping range as a value.
      - minor
-     - Not mended yet.
-     - loop bench.
+     - Such a fit prints as the bound it is, and the log says so; records
+       with overshoot are held to their overshoot's margin.
+     - tests/phase_margin.test; loop bench.
    * - L7
      - The OTA1 noise share swings tenfold across corners, because the bench
        takes one side's charge.
      - serious
-     - Not mended yet.
+     - The bench takes both sides' charge and checks its operating point;
+       OTA1's share runs 4.5 to 8.0 uV over the corners.
      - noise bench.
    * - L8
      - The comparator's reset and the choppers' swap shared one edge.

@@ -84,6 +84,41 @@ Phase margin read from a coarse record
   times the half-step time so that the slow charge-sharing tail through the
   switches does not decide the damping.
 
+OTA2 common-mode loop at 30 degrees at ss_cold
+  The switches that join each CMFB sensing bank to vcmc were standard NMOS
+  devices of W = 1. vcmc sits at vbn, 0.77 V at ss_cold, so with a 1.62 V
+  gate they barely conducted, and with the bank and gate capacitance they
+  put a pole near the common-mode crossover: vcmc followed a 26 mV jump of
+  the bank in about 12 ns and the outputs rang at about 20 MHz. They are
+  now lvt devices of W = 4, and the refresh switches to vbn are the same
+  size so that a bank's two injections cancel. The loop bench gives 68.9
+  degrees for OTA2's common-mode loop at ss_cold and 72 degrees or more
+  elsewhere. OTA1's common-mode loop, which shares the cell, had rung with
+  18 to 21% overshoot at ss_cold (about 47 degrees), hidden behind the fit
+  bound described next, and now reads 72 degrees.
+
+Phase margins printed at the edge of the fit
+  The second-order fit of the loop bench returned 89.96 degrees, the top of
+  its damping range, for most records, which is a bound and not a margin.
+  Records with a fast charge-sharing drop ahead of slower ringing also
+  fitted there. The script now prints a fit at the top of its range as that
+  range's margin and says in the log that it is a lower bound, prints 0 for
+  a fit at the bottom of the range, and holds any record that overshoots by
+  0.1% or more to the margin of a second-order loop with the same overshoot.
+  The 0.1% floor sits above the few parts in 1e5 that settling tails and the
+  simulator's tolerance leave in every record.
+
+Loop bench at a broken operating point
+  With EN high from time zero the bias at ss_hot started in its zero-current
+  state, and OTA2's outputs sat at 0.16 to 0.23 V in some states, so the
+  old figures at ss_hot described no working loop. Early chopper toggles
+  also pulled vbn from 0.77 to 0.37 V at ss_cold and left the CMFB banks
+  with stale charge, 110 mV off VOCM. EN now rises at 0.1 us, the toggles
+  run to 4.5 us and reset releases at 4.75 us, after vbn has settled. At the
+  default reltol the first nanoseconds of each record were straight
+  segments with ringing of the simulator's own (8.1% undershoot for OTA1 at
+  ss_cold against 4.8% with 0.05 ns steps), so the bench sets reltol = 1e-5.
+
 Comparator evaluating while the chopper swaps
   ckc first stayed high to the end of phase 1, so the StrongARM was still
   evaluating when the choppers swapped, 40 ns after CLK rose, and the swap
@@ -131,9 +166,40 @@ Chopper flip-flop flipped by the simulator
   One such fault moves x1 by about 0.013 FS, which shifts a sinc2 average
   of 256 bits by at most 0.05 %FS. The convert and
   wake benches now use a 2 ns limit and count chopper faults beside wrong
-  decisions. The cure is a chopper flip-flop whose internal nodes carry
-  their junction capacitance (an own cell, or the kit cell's extraction),
-  which is not built yet.
+  decisions.
+
+  Junction areas are not the cure. A flip-flop of the project's own devices,
+  with their junction areas, in place of the kit cell gave 4 and 2 chopper
+  faults in the conversions at 0 and -0.35 FS at tt, and 79 at 0 FS at
+  ff_cold. A cut run at tt with the inner nodes saved shows the mechanism:
+  in one step of 0.9 ns, 283 ns after CLK rose, the whole latch went to its
+  other stable state (master node from 1.8 to 0.08 V, output from 1.8 to
+  0.1 V) while its clock and both clock buffers were still steady, and only
+  the first inverter of the 'late' line had left its rail (1.57 to 1.18 V).
+  Every node of the latch was driven by a conducting device towards the old
+  state. The solver found the other solution of the step's equations, and
+  the step was kept because the charge that moved, a few fC, lies under the
+  truncation-error floor (chgtol, 10 fC by default). Attempts, each on whole
+  conversions unless noted:
+
+  * chgtol = 1e-16 removed that one flip in the cut run, but with no
+    breakpoints and a 10 ns step limit it left 152 chopper faults, 66 BIT
+    changes outside the window and 10 wrong decisions in one conversion at
+    tt, and with the bench's breakpoints it took twice the CPU time
+    (stopped past 31 CPU-minutes).
+  * Breakpoints every 2 ns from 252 to 300 ns after each CLK rise as well,
+    over the 'late' line's falling edge: 2 chopper faults and 1 BIT change
+    outside the window at 0 FS at tt.
+  * Schmitt triggers of own devices in place of the four kit inverters
+    behind the RC delays, so that no slow ramp drives a gate: 1 and 0
+    chopper faults at tt, but 4 and 10 wrong decisions and 1.26 and 1.35 %FS
+    tracking at 0 and -0.35 FS, since the longer phase gaps (12 ns at tt,
+    23 ns at ss_cold) moved the decision and the DAC select.
+
+  None of these landed; the kit flip-flop stays, and the chopper-fault row
+  at tt stays open. What remains to try is a clock generator whose latched
+  nodes hold more charge than the truncation floor, or one whose delay
+  elements switch with no slow ramp inside the simulator's step.
 
 Kit flip-flops missing clock edges in simulation
   In the clock generator bench at ff_cold, with a 1 ns step limit, the kit
@@ -145,15 +211,42 @@ Kit flip-flops missing clock edges in simulation
 Offset samples one DAC step off
   In the 30-sample mismatch run of the offset bench at tt (then measured over
   32 cycles), 23 samples gave residual offsets of 0.02 to 1.2 mV, but five
-  gave -57, -28, -28, -5 and -4 mV. The -28 and -57 mV samples are exactly
-  one and two DAC steps of x1 (0.18 V) over the measured cycles, so an
-  integration or a DAC select was lost, not an offset built up. The event
-  repeats when the deck is rerun with signoff's start-up file; in sample 20
-  the first 30 cycles are clean and the step is lost later. Its cause is not
-  found yet; a flip of the chopper flip-flop in phase 2, as described below,
-  would lose such a step, but the offset bench still runs at a 5 ns step
-  limit and was not rerun. The bench now measures over 16 cycles, and the
-  offset row stays pending.
+  gave -57, -28, -28, -5 and -4 mV, exactly one and two DAC steps of x1 over
+  the measured cycles. Rerun with more nodes saved, sample 26 showed ck2 and
+  ck2d never rising in eight phase-2 windows: the clock generator's run2
+  latch (kit nor3 and nor2 cells) flipped within one step about 255 ns after
+  CLK rose, as ck1 fell, with no input driving it, so whole integrations were
+  skipped. The offset bench now uses the whole-modulator step control and
+  scripts/steps.tcl compares every x1 step with a1 (vin - v VREF) for the bit
+  applied. No step was lost in 60 sample runs since. The flips of the
+  chopper flip-flop remain (see above): a flip in phase 2 costs at most 5% of
+  a step, which the 10% step criterion passes, but it shifts the chopping
+  phase against the averaging window, whose ends then stop cancelling OTA1's
+  chopped ripple (up to 8.4 mV on the step, about 2.6 mV of offset). They
+  are counted as offset chopper faults.
+
+Offset bench biased by x1's swing
+  With BIT alternating in pairs from the first cycle, x1 swung between 0 and
+  +0.36 V, and OTA1's finite gain leaked about -0.06 mV of false offset into
+  every sample (the shift over the 30 samples was 0.0615 mV with a spread of
+  0.009 mV). BIT now starts one cycle earlier so that x1 swings about zero.
+
+Noise bench at a broken operating point and on one plate
+  The noise bench took the noise across one side's Cs1 alone, so noise that
+  reaches both sides alike through the shared bias lines, which the
+  differential path rejects, counted in full (21.6 uV of OTA1 share at tt).
+  At ss_hot its operating point had the bias in its zero-current state,
+  which gave the low 2.85 uV. The bench now holds the real first integrator
+  in one phase, takes the differential charge on both top plates referred to
+  the differential input through observing sources, clamps its common-mode
+  servo to the rails, starts every analysis from a reset circuit, and prints
+  no figure when the output common mode is more than 10 mV off or vbn is
+  under 0.4 V. OTA1's share is now 6.6 uV at tt, and the total 8.3 uV. A hand
+  estimate from the operating point (55 uA per input device at 0.59 mS, the
+  sinks and sources adding 2.6 times the input pair's noise current, a
+  feedback factor of 0.82 and about 4 pF of load) gives 63 uV per sample
+  against the 74 uV of .noise, which adds flicker noise above 1 MHz from the
+  L = 2 sinks.
 
 Wake-up never judged settled after a supply ramp
   The wake bench took the final common modes 90 ns into phase 2, while the
@@ -163,15 +256,6 @@ Wake-up never judged settled after a supply ramp
   scale, and the summing-node common modes are judged within 30 mV (the OTA
   input pair is indifferent to a few tens of mV there) while the output
   common modes keep 10 mV.
-
-Sampled OTA noise higher than budgeted
-  The noise estimate at tt is about 22 uV in band against a 20 uV stretch
-  row at 105 C. The kT/C share is 3.8 uV, as planned, but OTA1's wideband
-  noise, filtered by the op-amp-side switches and held on Cs1 when ck2 opens,
-  gives 21.6 uV: the folded cascode settles in about 2 ns, several times
-  faster than the 7.5 MHz that the plan needs, so its noise bandwidth is
-  wide. Less input-pair current or more load on OTA1 would trade settling
-  margin for noise; that is left for the corner stage.
 
 Limit cycle at zero and negative inputs
   In the five conversions at tt of the first check run, +0.35 and +0.7 of

@@ -16,9 +16,9 @@ sinc2 average of 256 bits tracks all five DC inputs within 0.09% of full
 scale, with no comparator decision against the sign of x2, and ss_cold and
 ss_hot track within 0.75%. ff_cold and ff_hot miss the specification's 1% at
 two inputs each, and at ff_cold the simulator still flips the kit cells'
-latches (doc/failures.rst). The sinc3 decimator, the
-real-number model and the layout of the first integrator are not built yet.
-signoff/pending lists every part and figure still open.
+latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
+DRC and matched in LVS. The sinc3 decimator and the real-number model are not
+built yet. signoff/pending lists every part and figure still open.
 
 ## Block diagram
 
@@ -50,6 +50,7 @@ rises, so the SR latch holds BIT well before the choppers swap.
 | clockgen | xschem leaf cell, kit standard cells | xschem/clockgen.sch |
 | integ1, integ2 | SPICE above the leaf cells | spice/integ1.spice, spice/integ2.spice |
 | chopmod | SPICE top level | spice/chopmod.spice |
+| integ1 layout | Magic Tcl script with Magic's sky130 device generators | layout/integ1.tcl |
 
 ## Ports
 
@@ -69,9 +70,9 @@ rises, so the SR latch holds BIT well before the choppers swap.
 All figures below come from the schematic (transistors with kit models and
 junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
-brackets. They come from the check run: `make check` through .ci/run on a
-clean clone of the commit that ended the comparator clock at ck1d, on 8
-cores. Noise is an estimate from .noise.
+brackets. "Check run" is `make check` through .ci/run on a clean clone of
+the previous landing, the commit that ended the comparator clock at ck1d, on
+8 cores. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
@@ -84,14 +85,24 @@ cores. Noise is an estimate from .noise.
 | wake-up, worst of eight cases (3.54 us at ss_cold) | 2.87 us | 5 us | wake, check run |
 | sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
-| phase margin, OTA1 and OTA2 differential loops, and OTA1 common-mode loop (a bound, see below) | 90 deg | 60 and 45 deg | loop, check run |
-| phase margin, OTA2 common-mode loop (30 deg at ss_cold, missed) | 75 deg | 45 deg | loop, check run |
-| in-band input noise at 105 C, estimate from .noise (5.0 uV at ss_hot) | 28.3 uV at ff_hot | 20 uV (stretch) | noise, check run |
+| phase margin, OTA1 differential loop (64.4 deg at ss_cold) | 72.7 deg | 60 deg | loop, signoff sim at each corner |
+| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, signoff sim at each corner |
+| phase margin, OTA1 and OTA2 common-mode loops (71.6 and 68.9 deg at ff_hot and ss_cold) | 72.2 and 72.5 deg | 45 deg | loop, signoff sim at each corner |
+| in-band input noise at 105 C, estimate from .noise (8.0 uV at ss_hot) | 10.1 uV at ff_hot, 8.3 uV at tt | 20 uV (stretch) | noise, signoff sim at each corner |
 | clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
-| residual offset, 30 samples, mean and 3 sigma (samples that lose a DAC step) | 33 mV | 0.3 mV | offset, check run |
+| residual offset, 30 samples, mean and 3 sigma (0.060 mV over the 21 samples without a chopper fault) | 2.89 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
 
-The loop bench's fit returns 89.96 degrees where a step shows no overshoot,
-which is the top of its damping range, so those margins are lower bounds.
+Each phase margin comes from a second-order fit of the closed-loop step,
+held to that of a second-order loop with the record's own overshoot where
+that is lower. A fit at the top of its damping range prints 89.96 degrees,
+and the log names it a lower bound, not a measured margin.
+
+The figures marked "signoff sim" come from single-bench runs at each corner
+made for this landing, after the change that they measure; the others come
+from the check run of the previous landing, and the check run of this one
+repeats them all. The noise bench takes the differential charge on both
+sides' sampling capacitors, referred to the differential input, so noise
+that reaches both sides alike through the bias lines cancels.
 
 Every whole-modulator run is checked against what the circuit must never do.
 scripts/decisions.tcl compares each decision with the sign of x2 taken 1 ns
@@ -100,17 +111,43 @@ BIT outside the comparator pulse, and counts cycles whose choppers do not swap
 exactly once within 100 ns of the decision. ngspice flips latched cells
 without any device driving them when its steps are long, so the convert and
 wake benches force time points every 2 ns around the decision and limit the
-step to 2 ns, with trtol = 3. The kit's flip-flops still flip now and then,
-because their cell netlists carry no junction areas (doc/failures.rst); a
-single flip moves a sinc2 average by at most about 0.05 %FS.
+step to 2 ns, with trtol = 3. The chopper flip-flop still flips now and
+then: in one step the solver moves the whole latch to its other stable state
+and keeps the step, because the few fC that moved lie under its truncation
+floor (doc/failures.rst). A single flip moves a sinc2 average by at most
+about 0.05 %FS, but shifts an offset sample by up to 3 mV.
 
 The check run took 73.3 minutes on 8 cores. One conversion took 17
 CPU-minutes at tt, 16 at ss_cold and 25 at ff_cold (eight runs side by side).
 The 25 conversions took 466 CPU-minutes, and the first 67 minutes of the run.
+This landing adds the integ1 configuration (about 20 CPU-minutes, mostly its
+OTA1 gain bench at five corners) and an offset bench at the whole-modulator
+step control (55 CPU-minutes for its 30 samples, against 27 before); the
+loop bench now takes about 1 CPU-minute a corner.
 build/signoff/chopmod/spec/values.csv holds every figure at every corner.
 
-Mismatch beyond the offset row, the model, the decimator and the layout are
-open and listed in signoff/pending.
+The offset bench (30 fixed-seed mismatch samples at tt) also prints the
+cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
+in its last run, and counts chopper faults and DAC-select faults per
+sample (scripts/steps.tcl).
+
+## Layout
+
+The first integrator is drawn by layout/integ1.tcl with Magic's own sky130
+device generators and straight wires (`make layout`, picture in
+doc/integ1.png by `make picture`). Its 48 capacitor units of 1 pF form a 7 x
+7 common-centroid array around the spare unit, with the Ci1 units of the two
+sides on a checkerboard, inside a ring of dummy units. The switches and both
+choppers, mirrored about the differential axis, and OTA1, whose input pair
+is interdigitated ABBA in its own tied well, each sit in their own p+ guard
+ring, and every well is tied inside. signoff/integ1.toml judges DRC, LVS and
+extraction, and simulates OTA1's gain bench with the extracted first
+integrator: 64.0 dB at tt, 47.3 dB at ss_hot, the schematic's pattern. Its
+planted fault moves one Ci1 unit into the Cs1 group, which LVS must reject.
+The block measures 276.7 by 503.8 um. The whole-modulator benches still use
+the schematic of the first integrator.
+
+![integ1 layout](doc/integ1.png)
 
 ## What changed from the published design
 
@@ -126,7 +163,7 @@ open and listed in signoff/pending.
 
 ## Running it
 
-The project needs ngspice 45, xschem, the sky130A kit under PDK_ROOT, Tcl with
+The project needs ngspice 45, xschem, Magic (KLayout for the picture), the sky130A kit under PDK_ROOT, Tcl with
 tcllib, and `signoff`, the sign-off tool installed on the machine. Only
 SIGNOFF PASS, the last line of `signoff run`, is a sign-off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
@@ -142,7 +179,7 @@ The tests that continuous integration runs (measurement tests, then
     make check
 
 `make netlist` builds every leaf netlist from its schematic into
-build/xschem. While working, `signoff sim signoff/chopmod.toml BENCH --corner
+build/xschem, and `make layout` draws the first integrator into build/layout. While working, `signoff sim signoff/chopmod.toml BENCH --corner
 tt` runs one bench at one corner.
 
 ## Benches
@@ -154,10 +191,10 @@ tt` runs one bench at one corner.
 | startup | bias from zero current by EN and by supply ramps of 1 us and 1 ms, against an independent forced-on copy |
 | sleep | EN low with the clock running, after a conversion |
 | ota1 | OTA1 in place, integrator ramped to both ends of +-0.28 V per side, gain from settled pairs (scripts/ota_gain.tcl) |
-| offset | first integrator with bias and clock generator, input shorted, drift over 16 chopping periods |
+| offset | first integrator with bias and clock generator, input shorted, drift over 16 chopping periods; x1 step, chopper and DAC-select checks of every cycle (scripts/steps.tcl) |
 | loop | both integrators held in each phase and chop state, charge steps through kit capacitors, phase margin by a second-order fit (scripts/phase_margin.tcl) |
 | comp | comparator at +-1 mV on a 4 ns clock pulse, with the SR latch flipping each decision |
-| noise | .noise estimate of the kT/C share and OTA1's sampled wideband share |
+| noise | .noise estimate of the differential charge on both sampling capacitors in each phase, kT/C and OTA1 shares |
 | clockgen | phase gaps, skews, chopper and DAC-select timing, wake, CLR and sleep of the clock generator |
 | switch | on-resistance of each switch type over the voltage it passes |
 
