@@ -173,9 +173,10 @@ bench at tt. Its findings follow.
    * - L3
      - OTA2's common-mode loop shows 30 degrees at ss_cold.
      - serious
-     - The CMFB switches to vcmc are lvt devices of W = 4, with matched
-       refresh switches; 68.9 degrees at ss_cold.
-     - loop rows at every corner.
+     - lvt CMFB switches of W = 4 to vcmc, with matched refresh switches,
+       gave 68.9 degrees at ss_cold, but are held back until a wake-up
+       miss at ff_cold that came with them is understood.
+     - loop row, pending.
    * - L4
      - The OTA1 noise share is five times a hand estimate.
      - serious

@@ -91,11 +91,18 @@ OTA2 common-mode loop at 30 degrees at ss_cold
   put a pole near the common-mode crossover: vcmc followed a 26 mV jump of
   the bank in about 12 ns and the outputs rang at about 20 MHz. They are
   now lvt devices of W = 4, and the refresh switches to vbn are the same
-  size so that a bank's two injections cancel. The loop bench gives 68.9
-  degrees for OTA2's common-mode loop at ss_cold and 72 degrees or more
-  elsewhere. OTA1's common-mode loop, which shares the cell, had rung with
-  18 to 21% overshoot at ss_cold (about 47 degrees), hidden behind the fit
-  bound described next, and now reads 72 degrees.
+  size so that a bank's two injections cancel. With that change the loop
+  bench gave 68.9 degrees for OTA2's common-mode loop at ss_cold and 72
+  degrees or more elsewhere, and OTA1's, which shares the cell and had rung
+  with 18 to 21% overshoot at ss_cold (about 47 degrees, hidden behind the
+  fit bound described next), 72 degrees. The change is not in the design
+  yet: with it, the wake bench's supply-ramp case at ff_cold judged the
+  modulator settled only 6.54 us after the ramp, against 2.04 us before. In
+  that case the chopper flip-flop was flipped by the simulator at 8.37 us,
+  and the settling is judged against the common modes at 9.34 us, so the
+  change and the simulator's flips could not be told apart in the time
+  left. The bigger refresh switches also draw more charge from vbn at each
+  swap. The CMFB stays as it was until the wake-up is understood.
 
 Phase margins printed at the edge of the fit
   The second-order fit of the loop bench returned 89.96 degrees, the top of

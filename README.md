@@ -85,9 +85,10 @@ the previous landing, the commit that ended the comparator clock at ck1d, on
 | wake-up, worst of eight cases (3.54 us at ss_cold) | 2.87 us | 5 us | wake, check run |
 | sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
-| phase margin, OTA1 differential loop (64.4 deg at ss_cold) | 72.7 deg | 60 deg | loop, signoff sim at each corner |
+| phase margin, OTA1 differential loop (64.4 deg at ss_cold) | 72.4 deg | 60 deg | loop, signoff sim at each corner |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, signoff sim at each corner |
-| phase margin, OTA1 and OTA2 common-mode loops (71.6 and 68.9 deg at ff_hot and ss_cold) | 72.2 and 72.5 deg | 45 deg | loop, signoff sim at each corner |
+| phase margin, OTA1 common-mode loop (49.9 deg at ss_cold) | 71.7 deg | 45 deg | loop, signoff sim at each corner |
+| phase margin, OTA2 common-mode loop (30.8 deg at ss_cold, missed) | 71.6 deg | 45 deg | loop, signoff sim at each corner |
 | in-band input noise at 105 C, estimate from .noise (8.0 uV at ss_hot) | 10.1 uV at ff_hot, 8.3 uV at tt | 20 uV (stretch) | noise, signoff sim at each corner |
 | clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
 | residual offset, 30 samples, mean and 3 sigma (0.060 mV over the 21 samples without a chopper fault) | 2.89 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
