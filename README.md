@@ -143,7 +143,10 @@ choppers, mirrored about the differential axis, and OTA1, whose input pair
 is interdigitated ABBA in its own tied well, each sit in their own p+ guard
 ring, and every well is tied inside. signoff/integ1.toml judges DRC, LVS and
 extraction, and simulates OTA1's gain bench with the extracted first
-integrator: 64.0 dB at tt, 47.3 dB at ss_hot, the schematic's pattern. Its
+integrator: 64.0 dB at tt, 47.3 dB at ss_hot, the schematic's pattern
+(signoff run of the integ1 configuration on the layout of the commit that
+preceded the CMFB revert; signoff counts the row as schematic while the rest
+of the bench is not drawn). Its
 planted fault moves one Ci1 unit into the Cs1 group, which LVS must reject.
 The block measures 276.7 by 503.8 um. The whole-modulator benches still use
 the schematic of the first integrator.
@@ -164,8 +167,9 @@ the schematic of the first integrator.
 
 ## Running it
 
-The project needs ngspice 45, xschem, Magic (KLayout for the picture), the sky130A kit under PDK_ROOT, Tcl with
-tcllib, and `signoff`, the sign-off tool installed on the machine. Only
+The project needs ngspice 45, xschem, Magic (KLayout for the picture), the
+sky130A kit under PDK_ROOT, Tcl with tcllib, and `signoff`, the sign-off tool
+installed on the machine. Only
 SIGNOFF PASS, the last line of `signoff run`, is a sign-off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -180,8 +184,9 @@ The tests that continuous integration runs (measurement tests, then
     make check
 
 `make netlist` builds every leaf netlist from its schematic into
-build/xschem, and `make layout` draws the first integrator into build/layout. While working, `signoff sim signoff/chopmod.toml BENCH --corner
-tt` runs one bench at one corner.
+build/xschem, and `make layout` draws the first integrator into
+build/layout. While working, `signoff sim signoff/chopmod.toml BENCH
+--corner tt` runs one bench at one corner.
 
 ## Benches
 
