@@ -143,10 +143,9 @@ choppers, mirrored about the differential axis, and OTA1, whose input pair
 is interdigitated ABBA in its own tied well, each sit in their own p+ guard
 ring, and every well is tied inside. signoff/integ1.toml judges DRC, LVS and
 extraction, and simulates OTA1's gain bench with the extracted first
-integrator: 64.0 dB at tt, 47.3 dB at ss_hot, the schematic's pattern
-(signoff run of the integ1 configuration on the layout of the commit that
-preceded the CMFB revert; signoff counts the row as schematic while the rest
-of the bench is not drawn). Its
+integrator: 64.0 dB at tt and 47.3 dB at ss_hot, the schematic's pattern
+(signoff run of the integ1 configuration on this landing's layout; signoff
+counts the row as schematic while the rest of the bench is not drawn). Its
 planted fault moves one Ci1 unit into the Cs1 group, which LVS must reject.
 The block measures 276.7 by 503.8 um. The whole-modulator benches still use
 the schematic of the first integrator.
