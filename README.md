@@ -118,13 +118,14 @@ and keeps the step, because the few fC that moved lie under its truncation
 floor (doc/failures.rst). A single flip moves a sinc2 average by at most
 about 0.05 %FS, but shifts an offset sample by up to 3 mV.
 
-The check run took 73.3 minutes on 8 cores. One conversion took 17
-CPU-minutes at tt, 16 at ss_cold and 25 at ff_cold (eight runs side by side).
-The 25 conversions took 466 CPU-minutes, and the first 67 minutes of the run.
-This landing adds the integ1 configuration (about 20 CPU-minutes, mostly its
-OTA1 gain bench at five corners) and an offset bench at the whole-modulator
-step control (55 CPU-minutes for its 30 samples, against 27 before); the
-loop bench now takes about 1 CPU-minute a corner.
+The check run of the previous landing took 73.3 minutes on 8 cores. That of
+this landing (the commit that put the CMFB switches back, .ci/run on a clean
+clone, 8 cores) took 79.1 minutes and 598 CPU-minutes, and ended SIGNOFF OPEN
+for both configurations. Its longest benches, as wall time of each run with
+eight side by side: the 25 conversions 442 minutes (17 at tt, 16 at ss_cold
+and 24 at ff_cold for 0 FS), the 30 offset samples 52, the wake bench 39
+(five corners), the clock generator bench 20, and the integ1 configuration
+about 8 minutes of the run's wall time.
 build/signoff/chopmod/spec/values.csv holds every figure at every corner.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
