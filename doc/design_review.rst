@@ -188,8 +188,9 @@ bench at tt. Its findings follow.
      - The check took 90.6 minutes, most of it in 25 conversions.
      - serious
      - Not mended yet. The check run of the ckc change took 73.3 minutes,
-       67 of them for the 25 conversions (466 CPU-minutes); a leaner clock
-       generator is the main lever.
+       67 of them for the 25 conversions (466 CPU-minutes), and that of the
+       layout landing 79.1 minutes (598 CPU-minutes, 442 of them in the
+       conversions); a leaner clock generator is the main lever.
      - the check's time in the README.
    * - L6
      - The phase-margin fit returns the top of its damping range as a value.
