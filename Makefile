@@ -4,7 +4,7 @@ CONFIG := signoff/chopmod.toml
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist layout picture test convert check clean
+.PHONY: all netlist layout extract picture test convert check clean
 
 all: netlist
 
@@ -14,6 +14,13 @@ netlist:
 layout:
 	rm -f build/layout/integ1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl </dev/null
+
+# the whole modulator simulates the extraction with its parallel fingers merged, as LVS does,
+# which keeps every capacitor and halves the time of a conversion
+extract: netlist layout
+	rm -f build/extracted/integ1.spice build/extracted/integ1_merged.spice
+	signoff extract signoff/integ1.toml integ1
+	tclsh scripts/merge.tcl build/extracted/integ1.spice build/extracted/integ1_merged.spice
 
 # the picture in doc/ is committed; remake it after a layout change
 picture: layout
@@ -26,7 +33,7 @@ test: netlist
 convert: netlist
 	tclsh scripts/convert.tcl $(CONFIG)
 
-check: netlist layout
+check: netlist layout extract
 	tclsh scripts/check.tcl
 
 clean:

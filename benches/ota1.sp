@@ -13,8 +13,10 @@ vinn inns 0 pwl(0 0.7875 10.5u 0.7875 10.505u 1.0125)
 rinp inps inp 1k
 rinn inns inn 1k
 
-* phases through kit buffers, dac idle, chopper held after refreshing the cmfb in reset
-ven ens 0 {vdd}
+* phases through kit buffers, dac idle, chopper held after refreshing the cmfb in reset. en rises
+* after the operating point so that the bias starts through its own start-up, as in the loop bench:
+* with en high from the start the operating point can hold the bias at zero current
+ven ens 0 pwl(0 0 0.1u 0 0.101u {vdd})
 vrst rsts 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
 vck1 ck1s 0 pulse(0 {vdd} 12n 1n 1n 239n 500n)
 vck1d ck1ds 0 pulse(0 {vdd} 14n 1n 1n 241n 500n)
