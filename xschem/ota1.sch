@@ -15,37 +15,39 @@ C {opin.sym} -400 0 0 0 {name=pop lab=op}
 C {opin.sym} -400 30 0 0 {name=pon lab=on}
 C {iopin.sym} -400 100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} -400 130 0 0 {name=pVSS lab=VSS}
-T {tail and cascoded sources}  0 -520 0 0 0.3 0.3 {}
+T {vbnc and vbpc stay in the port list for the integrator netlist. The cascode gates are made here,} -400 170 0 0 0.2 0.2 {}
+T {because OTA1 runs its cascodes at a quarter of the bias-unit density, unlike OTA2.} -400 195 0 0 0.2 0.2 {}
+T {tail and cascoded sources} 0 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=M0 W=8 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=lM0.s lab=VDD}
 C {lab_pin.sym} 220 -420 0 0 {name=lM0.d lab=tail}
 C {lab_pin.sym} 180 -450 0 0 {name=lM0.g lab=vbp}
 C {lab_pin.sym} 220 -450 0 0 {name=lM0.b lab=VDD}
 T {100 uA, 10 bias units} 240 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M9 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M9 W=8 L=2 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -480 0 0 {name=lM9.s lab=VDD}
 C {lab_pin.sym} 720 -420 0 0 {name=lM9.d lab=pa}
-C {lab_pin.sym} 680 -450 0 0 {name=lM9.g lab=vbp}
+C {lab_pin.sym} 680 -450 0 0 {name=lM9.g lab=vbp1}
 C {lab_pin.sym} 720 -450 0 0 {name=lM9.b lab=VDD}
-T {60 uA, 6 units} 740 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -450 0 0 {name=M10 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {60 uA at a quarter of the unit density: low vdsat at 105 C} 740 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -450 0 0 {name=M10 W=8 L=2 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -480 0 0 {name=lM10.s lab=VDD}
 C {lab_pin.sym} 1020 -420 0 0 {name=lM10.d lab=pb}
-C {lab_pin.sym} 980 -450 0 0 {name=lM10.g lab=vbp}
+C {lab_pin.sym} 980 -450 0 0 {name=lM10.g lab=vbp1}
 C {lab_pin.sym} 1020 -450 0 0 {name=lM10.b lab=VDD}
-T {60 uA, 6 units} 1040 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M11 W=8 L=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as m9} 1040 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M11 W=8 L=1 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=lM11.s lab=pa}
 C {lab_pin.sym} 720 -270 0 0 {name=lM11.d lab=on}
-C {lab_pin.sym} 680 -300 0 0 {name=lM11.g lab=vbpc}
+C {lab_pin.sym} 680 -300 0 0 {name=lM11.g lab=vbpc1}
 C {lab_pin.sym} 720 -300 0 0 {name=lM11.b lab=VDD}
-T {cascode units} 740 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M12 W=8 L=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide: vdsat near 0.12 V at ss_hot} 740 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M12 W=8 L=1 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=lM12.s lab=pb}
 C {lab_pin.sym} 1020 -270 0 0 {name=lM12.d lab=op}
-C {lab_pin.sym} 980 -300 0 0 {name=lM12.g lab=vbpc}
+C {lab_pin.sym} 980 -300 0 0 {name=lM12.g lab=vbpc1}
 C {lab_pin.sym} 1020 -300 0 0 {name=lM12.b lab=VDD}
-T {cascode units} 1040 -290 0 0 0.2 0.2 {}
+T {as m11} 1040 -290 0 0 0.2 0.2 {}
 T {input pair, well at its source} 0 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -250 0 0 {name=M1 W=20 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 0 {name=lM1.s lab=tail}
@@ -60,30 +62,30 @@ C {lab_pin.sym} 280 -250 0 0 {name=lM2.g lab=in}
 C {lab_pin.sym} 320 -250 0 0 {name=lM2.b lab=tail}
 T {matched to M1} 340 -240 0 0 0.2 0.2 {}
 T {folding sinks and cascodes} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M5 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M5 W=12 L=3 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=lM5.d lab=on}
 C {lab_pin.sym} 720 -70 0 0 {name=lM5.s lab=fn}
-C {lab_pin.sym} 680 -100 0 0 {name=lM5.g lab=vbnc}
+C {lab_pin.sym} 680 -100 0 0 {name=lM5.g lab=vbnc1}
 C {lab_pin.sym} 720 -100 0 0 {name=lM5.b lab=VSS}
-T {long cascode, sets the output resistance} 740 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M6 W=8 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {quarter density and L = 3: stays saturated 0.2 V above fn} 740 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M6 W=12 L=3 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=lM6.d lab=op}
 C {lab_pin.sym} 1020 -70 0 0 {name=lM6.s lab=fp}
-C {lab_pin.sym} 980 -100 0 0 {name=lM6.g lab=vbnc}
+C {lab_pin.sym} 980 -100 0 0 {name=lM6.g lab=vbnc1}
 C {lab_pin.sym} 1020 -100 0 0 {name=lM6.b lab=VSS}
-T {long cascode, sets the output resistance} 1040 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=M3 W=4 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as m5} 1040 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=M3 W=8 L=4 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 20 0 0 {name=lM3.d lab=fn}
 C {lab_pin.sym} 620 80 0 0 {name=lM3.s lab=VSS}
-C {lab_pin.sym} 580 50 0 0 {name=lM3.g lab=vbn}
+C {lab_pin.sym} 580 50 0 0 {name=lM3.g lab=vbn1}
 C {lab_pin.sym} 620 50 0 0 {name=lM3.b lab=VSS}
-T {fixed share, 60 uA} 640 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=M4 W=4 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed share, 60 uA at a quarter density, long for low gds} 640 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=M4 W=8 L=4 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 20 0 0 {name=lM4.d lab=fp}
 C {lab_pin.sym} 1120 80 0 0 {name=lM4.s lab=VSS}
-C {lab_pin.sym} 1080 50 0 0 {name=lM4.g lab=vbn}
+C {lab_pin.sym} 1080 50 0 0 {name=lM4.g lab=vbn1}
 C {lab_pin.sym} 1120 50 0 0 {name=lM4.b lab=VSS}
-T {fixed share, 60 uA} 1140 60 0 0 0.2 0.2 {}
+T {as m3} 1140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=M7 W=4 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 20 0 0 {name=lM7.d lab=fn}
 C {lab_pin.sym} 820 80 0 0 {name=lM7.s lab=VSS}
@@ -96,3 +98,62 @@ C {lab_pin.sym} 1320 80 0 0 {name=lM8.s lab=VSS}
 C {lab_pin.sym} 1280 50 0 0 {name=lM8.g lab=vcmc}
 C {lab_pin.sym} 1320 50 0 0 {name=lM8.b lab=VSS}
 T {cmfb share, 50 uA at vcmc = vbn} 1340 60 0 0 0.2 0.2 {}
+T {local gate lines, 10 uA each} 1700 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -450 0 0 {name=M13 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -480 0 0 {name=lM13.d lab=vbp1}
+C {lab_pin.sym} 1820 -420 0 0 {name=lM13.s lab=VSS}
+C {lab_pin.sym} 1780 -450 0 0 {name=lM13.g lab=vbn}
+C {lab_pin.sym} 1820 -450 0 0 {name=lM13.b lab=VSS}
+T {n unit} 1840 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -450 0 0 {name=M14 W=8 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -480 0 0 {name=lM14.s lab=VDD}
+C {lab_pin.sym} 2220 -420 0 0 {name=lM14.d lab=vbp1}
+C {lab_pin.sym} 2180 -450 0 0 {name=lM14.g lab=vbp1}
+C {lab_pin.sym} 2220 -450 0 0 {name=lM14.b lab=VDD}
+T {diode, 4 units: sets the density of m9 and m10} 2240 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M19 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 0 {name=lM19.s lab=VDD}
+C {lab_pin.sym} 1820 -270 0 0 {name=lM19.d lab=vbn1}
+C {lab_pin.sym} 1780 -300 0 0 {name=lM19.g lab=vbp}
+C {lab_pin.sym} 1820 -300 0 0 {name=lM19.b lab=VDD}
+T {p unit} 1840 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=M20 W=8 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -330 0 0 {name=lM20.d lab=vbn1}
+C {lab_pin.sym} 2220 -270 0 0 {name=lM20.s lab=VSS}
+C {lab_pin.sym} 2180 -300 0 0 {name=lM20.g lab=vbn1}
+C {lab_pin.sym} 2220 -300 0 0 {name=lM20.b lab=VSS}
+T {diode, replica of m3 at the same density} 2240 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=M15 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -180 0 0 {name=lM15.d lab=vbpc1}
+C {lab_pin.sym} 1820 -120 0 0 {name=lM15.s lab=VSS}
+C {lab_pin.sym} 1780 -150 0 0 {name=lM15.g lab=vbn}
+C {lab_pin.sym} 1820 -150 0 0 {name=lM15.b lab=VSS}
+T {n unit} 1840 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -150 0 0 {name=M16 W=8 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -180 0 0 {name=lM16.s lab=pr}
+C {lab_pin.sym} 2220 -120 0 0 {name=lM16.d lab=vbpc1}
+C {lab_pin.sym} 2180 -150 0 0 {name=lM16.g lab=vbpc1}
+C {lab_pin.sym} 2220 -150 0 0 {name=lM16.b lab=VDD}
+T {diode, replica of m11 at the same density} 2240 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 -150 0 0 {name=R1 W=0.35 L=24 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2600 -180 0 1 {name=lR1.a lab=VDD}
+C {lab_pin.sym} 2600 -120 0 1 {name=lR1.c lab=pr}
+C {lab_pin.sym} 2580 -150 0 0 {name=lR1.b lab=VSS}
+T {24 kohm: m9 vds near 0.26 V at ss_hot} 2640 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M17 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=lM17.s lab=VDD}
+C {lab_pin.sym} 1820 30 0 0 {name=lM17.d lab=vbnc1}
+C {lab_pin.sym} 1780 0 0 0 {name=lM17.g lab=vbp}
+C {lab_pin.sym} 1820 0 0 0 {name=lM17.b lab=VDD}
+T {p unit} 1840 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M18 W=12 L=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=lM18.d lab=vbnc1}
+C {lab_pin.sym} 2220 30 0 0 {name=lM18.s lab=nr}
+C {lab_pin.sym} 2180 0 0 0 {name=lM18.g lab=vbnc1}
+C {lab_pin.sym} 2220 0 0 0 {name=lM18.b lab=VSS}
+T {diode, replica of m5 at the same density} 2240 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=R2 W=0.35 L=24 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 1 {name=lR2.a lab=nr}
+C {lab_pin.sym} 2600 30 0 1 {name=lR2.c lab=VSS}
+C {lab_pin.sym} 2580 0 0 0 {name=lR2.b lab=VSS}
+T {24 kohm: sink vds tracks the vdsat of m7 over corners} 2640 -10 0 0 0.2 0.2 {}
