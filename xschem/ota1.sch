@@ -62,13 +62,13 @@ C {lab_pin.sym} 280 -250 0 0 {name=lM2.g lab=in}
 C {lab_pin.sym} 320 -250 0 0 {name=lM2.b lab=tail}
 T {matched to M1} 340 -240 0 0 0.2 0.2 {}
 T {folding sinks and cascodes} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M5 W=12 L=3 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M5 W=8 L=1 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=lM5.d lab=on}
 C {lab_pin.sym} 720 -70 0 0 {name=lM5.s lab=fn}
 C {lab_pin.sym} 680 -100 0 0 {name=lM5.g lab=vbnc1}
 C {lab_pin.sym} 720 -100 0 0 {name=lM5.b lab=VSS}
-T {quarter density and L = 3: stays saturated 0.2 V above fn} 740 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M6 W=12 L=3 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low density at L = 1: saturated 0.2 V above fn, small gate load on fn} 740 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M6 W=8 L=1 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=lM6.d lab=op}
 C {lab_pin.sym} 1020 -70 0 0 {name=lM6.s lab=fp}
 C {lab_pin.sym} 980 -100 0 0 {name=lM6.g lab=vbnc1}
@@ -146,14 +146,14 @@ C {lab_pin.sym} 1820 30 0 0 {name=lM17.d lab=vbnc1}
 C {lab_pin.sym} 1780 0 0 0 {name=lM17.g lab=vbp}
 C {lab_pin.sym} 1820 0 0 0 {name=lM17.b lab=VDD}
 T {p unit} 1840 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M18 W=12 L=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M18 W=8 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=lM18.d lab=vbnc1}
 C {lab_pin.sym} 2220 30 0 0 {name=lM18.s lab=nr}
 C {lab_pin.sym} 2180 0 0 0 {name=lM18.g lab=vbnc1}
 C {lab_pin.sym} 2220 0 0 0 {name=lM18.b lab=VSS}
 T {diode, replica of m5 at the same density} 2240 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=R2 W=0.35 L=24 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=R2 W=0.35 L=26 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=lR2.a lab=nr}
 C {lab_pin.sym} 2600 30 0 1 {name=lR2.c lab=VSS}
 C {lab_pin.sym} 2580 0 0 0 {name=lR2.b lab=VSS}
-T {24 kohm: sink vds tracks the vdsat of m7 over corners} 2640 -10 0 0 0.2 0.2 {}
+T {26 kohm: sink vds tracks the vdsat of m7 over corners} 2640 -10 0 0 0.2 0.2 {}
