@@ -157,3 +157,20 @@ C {lab_pin.sym} 2600 -30 0 1 {name=lR2.a lab=nr}
 C {lab_pin.sym} 2600 30 0 1 {name=lR2.c lab=VSS}
 C {lab_pin.sym} 2580 0 0 0 {name=lR2.b lab=VSS}
 T {26 kohm: sink vds tracks the vdsat of m7 over corners} 2640 -10 0 0 0.2 0.2 {}
+T {shared-line decoupling} 1700 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C1 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 270 0 1 {name=lC1.a lab=vbn}
+C {lab_pin.sym} 1800 330 0 1 {name=lC1.c lab=VSS}
+T {1 pF} 1840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=C2 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 270 0 1 {name=lC2.a lab=vbp}
+C {lab_pin.sym} 2100 330 0 1 {name=lC2.c lab=VDD}
+T {1 pF} 2140 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C3 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 1 {name=lC3.a lab=vbnc}
+C {lab_pin.sym} 2400 330 0 1 {name=lC3.c lab=VSS}
+T {1 pF} 2440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=C4 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2700 270 0 1 {name=lC4.a lab=vbpc}
+C {lab_pin.sym} 2700 330 0 1 {name=lC4.c lab=VDD}
+T {0.5 pF} 2740 290 0 0 0.2 0.2 {}
