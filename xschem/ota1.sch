@@ -15,8 +15,8 @@ C {opin.sym} -400 0 0 0 {name=pop lab=op}
 C {opin.sym} -400 30 0 0 {name=pon lab=on}
 C {iopin.sym} -400 100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} -400 130 0 0 {name=pVSS lab=VSS}
-T {vbnc and vbpc stay in the port list for the integrator netlist. The cascode gates are made here,} -400 170 0 0 0.2 0.2 {}
-T {because OTA1 runs its cascodes at a quarter of the bias-unit density, unlike OTA2.} -400 195 0 0 0.2 0.2 {}
+T {vbpc is unused and vbnc only decoupled here. OTA1 makes its own gate lines, because its sources, sinks} -400 170 0 0 0.2 0.2 {}
+T {and cascodes run below the bias-unit density for headroom at 105 C.} -400 195 0 0 0.2 0.2 {}
 T {tail and cascoded sources} 0 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=M0 W=8 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=lM0.s lab=VDD}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 720 -330 0 0 {name=lM11.s lab=pa}
 C {lab_pin.sym} 720 -270 0 0 {name=lM11.d lab=on}
 C {lab_pin.sym} 680 -300 0 0 {name=lM11.g lab=vbpc1}
 C {lab_pin.sym} 720 -300 0 0 {name=lM11.b lab=VDD}
-T {wide: vdsat near 0.12 V at ss_hot} 740 -290 0 0 0.2 0.2 {}
+T {quarter density: vdsat 0.12 V at ss_hot} 740 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M12 W=8 L=1 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=lM12.s lab=pb}
 C {lab_pin.sym} 1020 -270 0 0 {name=lM12.d lab=op}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 720 -130 0 0 {name=lM5.d lab=on}
 C {lab_pin.sym} 720 -70 0 0 {name=lM5.s lab=fn}
 C {lab_pin.sym} 680 -100 0 0 {name=lM5.g lab=vbnc1}
 C {lab_pin.sym} 720 -100 0 0 {name=lM5.b lab=VSS}
-T {low density at L = 1: saturated 0.2 V above fn, small gate load on fn} 740 -90 0 0 0.2 0.2 {}
+T {a sixth of the unit density at L = 1: vdsat 0.09 V at ss_hot, small gate load on fn for the phase margin} 740 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M6 W=8 L=1 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=lM6.d lab=op}
 C {lab_pin.sym} 1020 -70 0 0 {name=lM6.s lab=fp}
@@ -139,7 +139,7 @@ C {sky130_fd_pr/res_high_po.sym} 2600 -150 0 0 {name=R1 W=0.35 L=24 mult=1 model
 C {lab_pin.sym} 2600 -180 0 1 {name=lR1.a lab=VDD}
 C {lab_pin.sym} 2600 -120 0 1 {name=lR1.c lab=pr}
 C {lab_pin.sym} 2580 -150 0 0 {name=lR1.b lab=VSS}
-T {24 kohm: m9 vds near 0.26 V at ss_hot} 2640 -160 0 0 0.2 0.2 {}
+T {25 kohm: m9 and m10 get 0.13 V above vdsat at ss_hot} 2640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M17 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=lM17.s lab=VDD}
 C {lab_pin.sym} 1820 30 0 0 {name=lM17.d lab=vbnc1}
@@ -156,21 +156,13 @@ C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=R2 W=0.35 L=26 mult=1 model=re
 C {lab_pin.sym} 2600 -30 0 1 {name=lR2.a lab=nr}
 C {lab_pin.sym} 2600 30 0 1 {name=lR2.c lab=VSS}
 C {lab_pin.sym} 2580 0 0 0 {name=lR2.b lab=VSS}
-T {26 kohm: sink vds tracks the vdsat of m7 over corners} 2640 -10 0 0 0.2 0.2 {}
+T {27 kohm: fn near 0.3 V at ss_hot, where m7 stays saturated} 2640 -10 0 0 0.2 0.2 {}
 T {shared-line decoupling} 1700 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C1 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 1 {name=lC1.a lab=vbn}
 C {lab_pin.sym} 1800 330 0 1 {name=lC1.c lab=VSS}
-T {1 pF} 1840 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=C2 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2100 270 0 1 {name=lC2.a lab=vbp}
-C {lab_pin.sym} 2100 330 0 1 {name=lC2.c lab=VDD}
-T {1 pF} 2140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C3 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 1 {name=lC3.a lab=vbnc}
-C {lab_pin.sym} 2400 330 0 1 {name=lC3.c lab=VSS}
-T {1 pF} 2440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=C4 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2700 270 0 1 {name=lC4.a lab=vbpc}
-C {lab_pin.sym} 2700 330 0 1 {name=lC4.c lab=VDD}
-T {0.5 pF} 2740 290 0 0 0.2 0.2 {}
+T {1 pF: holds vbn against the cmfb refresh charge} 1840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 450 0 0 {name=C2 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 420 0 1 {name=lC2.a lab=vbnc}
+C {lab_pin.sym} 1800 480 0 1 {name=lC2.c lab=VSS}
+T {1 pF: steadies vbnc, which only OTA2 and the bias replica load} 1840 440 0 0 0.2 0.2 {}
