@@ -29,12 +29,17 @@ proc square {layer x y size} {
 set scratch [u -2000]
 set count 0
 
-proc generate {model layer parameters} {
+proc generate {model layer parameters {turn 0}} {
     global scratch count
     set x [expr {$scratch - [incr count] * [u 100]}]
     box values $x 0 $x 0
     magic::gencell sky130::sky130_fd_pr__$model g$count {*}$parameters
     select cell g$count
+    if {$turn} {
+        rotate 90
+        select clear
+        select cell g$count
+    }
     set cell [box values]
     select clear
     select area $layer
@@ -93,7 +98,8 @@ proc pin {name net x y} {
 # device rows
 
 # a row is {well tap devices}; a device is {name model W L fingers a gate b},
-# with net a on the even diffusion columns and b on the odd ones
+# with net a on the even diffusion columns and b on the odd ones; a resistor
+# has no gate and lies along the row with a at its left head
 proc row {axis well tapnet devices} {
     global y rows
     set sd {}
@@ -101,7 +107,7 @@ proc row {axis well tapnet devices} {
     foreach device $devices {
         lassign $device name model w l nf a g b
         lappend sd $a $b
-        lappend gates $g
+        if {$g ne ""} {lappend gates $g}
     }
     set below [channel device [concat $sd $tapnet]]
 
@@ -112,8 +118,12 @@ proc row {axis well tapnet devices} {
     set made {}
     foreach device $devices {
         lassign $device name model w l nf a g b
-        set generated [generate $model $diffusion \
-            [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]]
+        if {$g eq ""} {
+            set generated [generate $model xpc [list w $w l $l guard 0] 1]
+        } else {
+            set generated [generate $model $diffusion \
+                [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]]
+        }
         lassign [lindex $generated 2] x0 y0 x1 y1
         lappend made $generated
         incr width [expr {$x1 - $x0 + $gap}]
@@ -130,6 +140,15 @@ proc row {axis well tapnet devices} {
         lassign [lindex $generated 2] x0 y0 x1 y1
         set dtop [expr {$bottom + $y1 - $y0}]
         set top [expr {max($top, $dtop)}]
+
+        # resistor heads are 2.16 um long, each dropped from its middle
+        if {$g eq ""} {
+            pin $below $a [expr {$x + [u 1.08]}] [expr {$bottom + 10}]
+            pin $below $b [expr {$x + $x1 - $x0 - [u 1.08]}] [expr {$bottom + 10}]
+            incr x [expr {$x1 - $x0 + $gap}]
+            continue
+        }
+
         set pitch [expr {[u $l] + 58}]
         for {set i 0} {$i <= $nf} {incr i} {
             set cx [expr {$x + 29 + $i * $pitch}]
@@ -388,25 +407,52 @@ set chopper_p {pmos VDD {
     {f22 pfet_01v8 1 0.15 1 VDD ch2 fb2}
 }}
 
-# ota1: sinks and cascodes in ABBA halves, the odd-finger halves mirrored
+# ota1: sources, sinks and cascodes in ABBA halves, the odd-finger halves
+# mirrored; the sinks in three rows, each with its share of both sides; the
+# devices of OTA1's own gate lines at the row ends, the two resistors below
 set ota {
     {nmos VSS {
-        {d nfet_01v8 4 2 1 VSS VSS VSS}
-        {m3a nfet_01v8 4 2 3 VSS vbn fn}
-        {m4a nfet_01v8 4 2 3 VSS vbn fp}
-        {m7 nfet_01v8 4 2 5 VSS vcmc fn}
-        {m8 nfet_01v8 4 2 5 fp vcmc VSS}
-        {m4b nfet_01v8 4 2 3 fp vbn VSS}
-        {m3b nfet_01v8 4 2 3 fn vbn VSS}
-        {d nfet_01v8 4 2 1 VSS VSS VSS}
+        {r2 res_high_po_0p35 0.35 26 1 nr {} VSS}
+        {r1 res_high_po_0p35 0.35 24 1 VDD {} pr}
     }}
     {nmos VSS {
-        {d nfet_01v8 8 2 1 VSS VSS VSS}
-        {m5a nfet_01v8 8 2 3 fn vbnc on}
-        {m6a nfet_01v8 8 2 3 fp vbnc op}
-        {m6b nfet_01v8 8 2 3 op vbnc fp}
-        {m5b nfet_01v8 8 2 3 on vbnc fn}
-        {d nfet_01v8 8 2 1 VSS VSS VSS}
+        {d nfet_01v8 8 4 1 VSS VSS VSS}
+        {m3a nfet_01v8 8 4 4 VSS vbn1 fn}
+        {m4a nfet_01v8 8 4 4 VSS vbn1 fp}
+        {m7 nfet_01v8 4 2 5 VSS vcmc fn}
+        {m8 nfet_01v8 4 2 5 fp vcmc VSS}
+        {m4b nfet_01v8 8 4 4 VSS vbn1 fp}
+        {m3b nfet_01v8 8 4 4 VSS vbn1 fn}
+        {d nfet_01v8 8 4 1 VSS VSS VSS}
+    }}
+    {nmos VSS {
+        {d nfet_01v8 8 4 1 VSS VSS VSS}
+        {m20a nfet_01v8 8 4 2 VSS vbn1 vbn1}
+        {m4c nfet_01v8 8 4 4 VSS vbn1 fp}
+        {m3c nfet_01v8 8 4 4 VSS vbn1 fn}
+        {m3d nfet_01v8 8 4 4 VSS vbn1 fn}
+        {m4d nfet_01v8 8 4 4 VSS vbn1 fp}
+        {m20b nfet_01v8 8 4 2 VSS vbn1 vbn1}
+        {d nfet_01v8 8 4 1 VSS VSS VSS}
+    }}
+    {nmos VSS {
+        {d nfet_01v8 8 4 1 VSS VSS VSS}
+        {m13 nfet_01v8 4 2 1 VSS vbn vbp1}
+        {m3e nfet_01v8 8 4 4 VSS vbn1 fn}
+        {m4e nfet_01v8 8 4 4 VSS vbn1 fp}
+        {m4f nfet_01v8 8 4 4 VSS vbn1 fp}
+        {m3f nfet_01v8 8 4 4 VSS vbn1 fn}
+        {m15 nfet_01v8 4 2 1 vbpc1 vbn VSS}
+        {d nfet_01v8 8 4 1 VSS VSS VSS}
+    }}
+    {nmos VSS {
+        {d nfet_01v8 8 1 1 VSS VSS VSS}
+        {m5a nfet_01v8 8 1 9 fn vbnc1 on}
+        {m6a nfet_01v8 8 1 9 fp vbnc1 op}
+        {m6b nfet_01v8 8 1 9 op vbnc1 fp}
+        {m5b nfet_01v8 8 1 9 on vbnc1 fn}
+        {m18 nfet_01v8 8 1 3 nr vbnc1 vbnc1}
+        {d nfet_01v8 8 1 1 VSS VSS VSS}
     }}
     {pmos tail {
         {d pfet_01v8_lvt 20 1 1 tail tail tail}
@@ -418,20 +464,34 @@ set ota {
     }}
     {pmos VDD {
         {d pfet_01v8 8 1 1 VDD VDD VDD}
-        {m11a pfet_01v8 8 1 3 pa vbpc on}
-        {m12a pfet_01v8 8 1 3 pb vbpc op}
-        {m12b pfet_01v8 8 1 3 op vbpc pb}
-        {m11b pfet_01v8 8 1 3 on vbpc pa}
+        {m16a pfet_01v8 8 1 2 pr vbpc1 vbpc1}
+        {m11a pfet_01v8 8 1 12 pa vbpc1 on}
+        {m12a pfet_01v8 8 1 12 pb vbpc1 op}
+        {m12b pfet_01v8 8 1 12 pb vbpc1 op}
+        {m11b pfet_01v8 8 1 12 pa vbpc1 on}
+        {m16b pfet_01v8 8 1 2 pr vbpc1 vbpc1}
         {d pfet_01v8 8 1 1 VDD VDD VDD}
     }}
     {pmos VDD {
         {d pfet_01v8 8 2 1 VDD VDD VDD}
         {m0a pfet_01v8 8 2 5 VDD vbp tail}
-        {m9a pfet_01v8 8 2 3 VDD vbp pa}
-        {m10a pfet_01v8 8 2 3 VDD vbp pb}
-        {m10b pfet_01v8 8 2 3 pb vbp VDD}
-        {m9b pfet_01v8 8 2 3 pa vbp VDD}
+        {m9a pfet_01v8 8 2 6 VDD vbp1 pa}
+        {m10a pfet_01v8 8 2 6 VDD vbp1 pb}
+        {m10b pfet_01v8 8 2 6 VDD vbp1 pb}
+        {m9b pfet_01v8 8 2 6 VDD vbp1 pa}
         {m0b pfet_01v8 8 2 5 tail vbp VDD}
+        {d pfet_01v8 8 2 1 VDD VDD VDD}
+    }}
+    {pmos VDD {
+        {d pfet_01v8 8 2 1 VDD VDD VDD}
+        {m19 pfet_01v8 8 2 1 VDD vbp vbn1}
+        {m14a pfet_01v8 8 2 2 VDD vbp1 vbp1}
+        {m10c pfet_01v8 8 2 6 VDD vbp1 pb}
+        {m9c pfet_01v8 8 2 6 VDD vbp1 pa}
+        {m9d pfet_01v8 8 2 6 VDD vbp1 pa}
+        {m10d pfet_01v8 8 2 6 VDD vbp1 pb}
+        {m14b pfet_01v8 8 2 2 VDD vbp1 vbp1}
+        {m17 pfet_01v8 8 2 1 vbnc1 vbp VDD}
         {d pfet_01v8 8 2 1 VDD VDD VDD}
     }}
 }
@@ -452,16 +512,21 @@ set failed [catch {
     }
     set xswitch [expr {$extent + [u 1.0]}]
 
-    # the device regions sit over the right of the array, near the risers
+    # the device regions sit over the right of the array, near the risers;
+    # the OTA's axis lies further left, so that its widest row stays within
+    # the array's width
     set axis [expr {$extent - [u 36]}]
+    set otaaxis [expr {$extent - [u 58]}]
 
-    # cmfb sampling capacitors, 10 um units
-    caprow [expr {$axis - [u 25]}] {{10 ap a} {10 an a} {10 bp b} {10 bn b}}
+    # cmfb sampling capacitors of 10 um, the two 22.4 um decoupling
+    # capacitors of OTA1 to their left
+    caprow [expr {$axis - [u 76.52]}] {{22.4 vbn VSS} {22.4 vbnc VSS}
+        {10 ap a} {10 an a} {10 bp b} {10 bn b}}
     set y [expr {$y + [u 3.0]}]
 
     region $axis [list $switch_n [list nmos VSS $gate_n] $chopper_n \
         [list pmos VDD $gate_p] $chopper_p]
-    region $axis $ota
+    region $otaaxis $ota
 
     # risers: a metal3 line for each net that leaves its channel or is a port
     set seen {}
@@ -475,6 +540,16 @@ set failed [catch {
         }
     }
     draw $risers $xswitch
+
+    # OTA1 makes its own cascode gate lines and leaves vbpc unused, so that
+    # port is a bare stub at the top
+    foreach net $ports {
+        if {![dict exists $risers $net]} {
+            dict set risers $net $x
+            incr x 160
+            set reach($net) [expr {$y - [u 2.0]}]
+        }
+    }
     dict for {net rx} $risers {
         set lo [expr {[tcl::mathfunc::min {*}$reach($net)] - 100}]
         set hi [expr {[tcl::mathfunc::max {*}$reach($net)] + 100}]
