@@ -64,12 +64,12 @@ C {lab_pin.sym} 720 -30 0 0 {name=lM3p.s lab=outn}
 C {lab_pin.sym} 720 30 0 0 {name=lM3p.d lab=an}
 C {lab_pin.sym} 680 0 0 0 {name=lM3p.g lab=ch1b}
 C {lab_pin.sym} 720 0 0 0 {name=lM3p.b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=lM5.d lab=a}
 C {lab_pin.sym} 1420 30 0 0 {name=lM5.s lab=vcmc}
 C {lab_pin.sym} 1380 0 0 0 {name=lM5.g lab=ch1}
 C {lab_pin.sym} 1420 0 0 0 {name=lM5.b lab=VSS}
-T {vcmc sits near vbn, nmos is enough} 1440 10 0 0 0.2 0.2 {}
+T {lvt, w = 4: vcmc sits at vbn (0.77 V at ss_cold), where a w = 1 standard device barely conducts and puts a pole near the cm crossover} 1440 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=M6n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=lM6n.d lab=ap}
 C {lab_pin.sym} 20 180 0 0 {name=lM6n.s lab=VOCM}
@@ -91,11 +91,12 @@ C {lab_pin.sym} 720 120 0 0 {name=lM8p.s lab=VOCM}
 C {lab_pin.sym} 720 180 0 0 {name=lM8p.d lab=an}
 C {lab_pin.sym} 680 150 0 0 {name=lM8p.g lab=ch2b}
 C {lab_pin.sym} 720 150 0 0 {name=lM8p.b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 150 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 0 {name=lM10.d lab=a}
 C {lab_pin.sym} 1420 180 0 0 {name=lM10.s lab=vbn}
 C {lab_pin.sym} 1380 150 0 0 {name=lM10.g lab=ch2}
 C {lab_pin.sym} 1420 150 0 0 {name=lM10.b lab=VSS}
+T {as m5, so that the charge the two switches of a bank inject cancels} 1440 160 0 0 0.2 0.2 {}
 T {bank b, senses in ch2} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=lC3.t lab=bp}
@@ -123,11 +124,12 @@ C {lab_pin.sym} 720 370 0 0 {name=lM13p.s lab=outn}
 C {lab_pin.sym} 720 430 0 0 {name=lM13p.d lab=bn}
 C {lab_pin.sym} 680 400 0 0 {name=lM13p.g lab=ch2b}
 C {lab_pin.sym} 720 400 0 0 {name=lM13p.b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=lM15.d lab=b}
 C {lab_pin.sym} 1420 430 0 0 {name=lM15.s lab=vcmc}
 C {lab_pin.sym} 1380 400 0 0 {name=lM15.g lab=ch2}
 C {lab_pin.sym} 1420 400 0 0 {name=lM15.b lab=VSS}
+T {as m5} 1440 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=M16n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=lM16n.d lab=bp}
 C {lab_pin.sym} 20 580 0 0 {name=lM16n.s lab=VOCM}
@@ -148,8 +150,9 @@ C {lab_pin.sym} 720 520 0 0 {name=lM18p.s lab=VOCM}
 C {lab_pin.sym} 720 580 0 0 {name=lM18p.d lab=bn}
 C {lab_pin.sym} 680 550 0 0 {name=lM18p.g lab=ch1b}
 C {lab_pin.sym} 720 550 0 0 {name=lM18p.b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 550 0 0 {name=M20 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 520 0 0 {name=lM20.d lab=b}
 C {lab_pin.sym} 1420 580 0 0 {name=lM20.s lab=vbn}
 C {lab_pin.sym} 1380 550 0 0 {name=lM20.g lab=ch1}
 C {lab_pin.sym} 1420 550 0 0 {name=lM20.b lab=VSS}
+T {as m10} 1440 560 0 0 0.2 0.2 {}
