@@ -370,16 +370,16 @@ set chopper_n {nmos VSS {
     {f6 nfet_01v8_lvt 2 0.15 1 ap ch2 VOCM}
     {f16 nfet_01v8_lvt 2 0.15 1 bp ch1 VOCM}
     {f11 nfet_01v8_lvt 2 0.15 1 outp ch2 bp}
-    {f5 nfet_01v8 1 0.15 1 a ch1 vcmc}
-    {f10 nfet_01v8 1 0.15 1 a ch2 vbn}
+    {f5 nfet_01v8_lvt 4 0.15 1 a ch1 vcmc}
+    {f10 nfet_01v8_lvt 4 0.15 1 a ch2 vbn}
     {o9 nfet_01v8 0.5 0.15 1 ob1 ch1 VSS}
     {o1 nfet_01v8_lvt 8 0.15 1 op ch1 outp}
     {o5 nfet_01v8_lvt 8 0.15 1 on ch2 outp}
     {o7 nfet_01v8_lvt 8 0.15 1 outn ch2 op}
     {o3 nfet_01v8_lvt 8 0.15 1 outn ch1 on}
     {o10 nfet_01v8 0.5 0.15 1 VSS ch2 ob2}
-    {f20 nfet_01v8 1 0.15 1 vbn ch1 b}
-    {f15 nfet_01v8 1 0.15 1 vcmc ch2 b}
+    {f20 nfet_01v8_lvt 4 0.15 1 vbn ch1 b}
+    {f15 nfet_01v8_lvt 4 0.15 1 vcmc ch2 b}
     {f13 nfet_01v8_lvt 2 0.15 1 bn ch2 outn}
     {f18 nfet_01v8_lvt 2 0.15 1 VOCM ch1 bn}
     {f8 nfet_01v8_lvt 2 0.15 1 VOCM ch2 an}
