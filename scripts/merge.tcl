@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # parallel transistors of an extracted netlist merged into one instance with m
 
-namespace eval merge {}
+namespace eval merge {
+    variable scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 meg 1e6}
+}
 
 # name d g s b model ?key=value ...?
 proc merge::parse {line} {
@@ -12,11 +14,11 @@ proc merge::parse {line} {
     lassign $fields name drain gate source bulk model
     set values [dict create]
     foreach field [lrange $fields 6 end] {
-        if {![regexp {^([a-z]+)=([-0-9.eE+]+)$} $field - key value]
+        if {![regexp {^([a-z]+)=([-0-9.eE+]+)(meg|[afpnumk]?)$} $field - key value suffix]
                 || ![string is double -strict $value]} {
             error "merge: unparsed parameter '$field' in '$line'"
         }
-        dict set values $key $value
+        dict set values $key [expr {$value * [dict get $merge::scale $suffix]}]
     }
     foreach key {w l} {
         if {![dict exists $values $key]} {
@@ -80,7 +82,7 @@ proc merge::device {members} {
             }
             set sum [expr {$sum + [dict get [lindex $member 6] $own]}]
         }
-        dict set values $key [format %.4g [expr {$sum / $count}]]
+        dict set values $key [format %.6g [expr {$sum / $count}]]
     }
     set line "$name $drain $gate $source $bulk $model"
     dict for {key value} $values {

@@ -31,6 +31,15 @@ test merge-others {capacitors and other lines pass through in place} -body {
         ".ends"] \n]
 } -result [join [list $header "X5 a b sky130_fd_pr__cap_mim_m3_1 l=10 w=10" "C0 a VSS 1.5f" ".ends"] \n]
 
+test merge-suffix {scale suffixes are read as numbers} -body {
+    merge::netlist [join [list $header \
+        "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=1.5k w=2 l=1" \
+        "X1 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=500 w=2 l=1" \
+        ".ends"] \n]
+} -result [join [list $header \
+    "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=1000 w=2 l=1 m=2" \
+    ".ends"] \n]
+
 test merge-garbled {a parameter that is no number fails} -body {
     merge::netlist [join [list $header \
         "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=x as=1 ps=4 w=2 l=1" ".ends"] \n]
