@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 760 190 0 1 {name=l27 sig_type=std_logic lab=q3}
 C {sky130_stdcells/inv_1.sym} 700 300 0 0 {name=x_rst VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 660 300 0 0 {name=l28 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 740 300 0 1 {name=l29 sig_type=std_logic lab=rst}
-T {run2 (phase 2 allowed): set by ck1, cleared 4 to 10 ns after CLK rises; RUN: set by CLK rising in ck2d} 1200 -340 0 0 0.3 0.3 {}
+T {run2 (phase 2 allowed): set by n1q, cleared 4 to 10 ns after CLK rises; RUN: set by CLK rising in ck2d} 1200 -340 0 0 0.3 0.3 {}
 C {sky130_stdcells/nor2_1.sym} 1300 -250 0 0 {name=x_rr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1240 -270 0 0 {name=l30 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} 1240 -230 0 0 {name=l31 sig_type=std_logic lab=g2}
@@ -74,9 +74,10 @@ C {devices/lab_pin.sym} 1240 -180 0 0 {name=l33 sig_type=std_logic lab=rr}
 C {devices/lab_pin.sym} 1240 -140 0 0 {name=l34 sig_type=std_logic lab=rbb}
 C {devices/lab_pin.sym} 1240 -100 0 0 {name=l35 sig_type=std_logic lab=run2b}
 C {devices/lab_pin.sym} 1360 -140 0 1 {name=l36 sig_type=std_logic lab=run2}
-C {sky130_stdcells/nor2_1.sym} 1300 -30 0 0 {name=x_run2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 -50 0 0 {name=l37 sig_type=std_logic lab=ck1}
-C {devices/lab_pin.sym} 1240 -10 0 0 {name=l38 sig_type=std_logic lab=run2}
+C {sky130_stdcells/nor2b_1.sym} 1300 -30 0 0 {name=x_run2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -50 0 0 {name=l37 sig_type=std_logic lab=run2}
+C {devices/lab_pin.sym} 1240 -10 0 0 {name=l38 sig_type=std_logic lab=n1q}
+T {set from n1q, not ck1, so no phase 2 runs while ck1 runs in the reset count} 1400 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1360 -30 0 1 {name=l39 sig_type=std_logic lab=run2b}
 C {sky130_stdcells/a21oi_1.sym} 1300 80 0 0 {name=x_runb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l40 sig_type=std_logic lab=g0}
@@ -127,24 +128,26 @@ C {devices/lab_pin.sym} 1940 850 0 1 {name=l71 sig_type=std_logic lab=g3}
 C {sky130_stdcells/inv_1.sym} 1900 960 0 0 {name=x_t3b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1860 960 0 0 {name=l72 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1940 960 0 1 {name=l73 sig_type=std_logic lab=g3b}
-T {phases: ck1 = g0.g2.q3, ckc = ck1 until ck1d, ck1d = g1.g3.q3, ck2 = !g0.!g2.run2, ck2d = !g1.!g3.run2} 2400 -340 0 0 0.3 0.3 {}
+T {phases: ck1 = g0.g2.rb, ck1d = g1.g3.rb, ckc = g0.g2.q3 until ck1d, ck2 = !g0.!g2.run2, ck2d = !g1.!g3.run2} 2400 -340 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand3_1.sym} 2500 -250 0 0 {name=x_n1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2440 -290 0 0 {name=l74 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 2440 -250 0 0 {name=l75 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 2440 -210 0 0 {name=l76 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2440 -210 0 0 {name=l76 sig_type=std_logic lab=rb}
+T {rb, not q3: phase 1 runs through the reset count, so cs and cr sit at their phase-1 charge when rst releases. Left floating, their bottom plates pulled vcmi from 0.45 to 0.11 V at the first phase 1, and vcmi took about 6 us to recover} 2600 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2560 -250 0 1 {name=l77 sig_type=std_logic lab=n1}
 C {sky130_stdcells/inv_1.sym} 2500 -140 0 0 {name=x_ck1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 -140 0 0 {name=l78 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2540 -140 0 1 {name=l79 sig_type=std_logic lab=ck1}
 C {sky130_stdcells/nor2_1.sym} 2500 -30 0 0 {name=x_ckc VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2440 -50 0 0 {name=l80 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2440 -50 0 0 {name=l80 sig_type=std_logic lab=n1q}
 C {devices/lab_pin.sym} 2440 -10 0 0 {name=l80b sig_type=std_logic lab=ck1d}
 C {devices/lab_pin.sym} 2560 -30 0 1 {name=l81 sig_type=std_logic lab=ckc}
 T {ckc ends when ck1d rises, so the sr latch holds bit long before the chopper swaps} 2600 -20 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 2500 80 0 0 {name=x_n1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2440 40 0 0 {name=l82 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2440 80 0 0 {name=l83 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 2440 120 0 0 {name=l84 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2440 120 0 0 {name=l84 sig_type=std_logic lab=rb}
+T {rb as for n1} 2600 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2560 80 0 1 {name=l85 sig_type=std_logic lab=n1d}
 C {sky130_stdcells/inv_1.sym} 2500 190 0 0 {name=x_ck1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 190 0 0 {name=l86 sig_type=std_logic lab=n1d}
@@ -165,6 +168,12 @@ C {devices/lab_pin.sym} 2560 520 0 1 {name=l97 sig_type=std_logic lab=n2d}
 C {sky130_stdcells/inv_1.sym} 2500 630 0 0 {name=x_ck2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 630 0 0 {name=l98 sig_type=std_logic lab=n2d}
 C {devices/lab_pin.sym} 2540 630 0 1 {name=l99 sig_type=std_logic lab=ck2d}
+C {sky130_stdcells/nand3_1.sym} 2500 760 0 0 {name=x_n1q VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2440 720 0 0 {name=l99a sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 2440 760 0 0 {name=l99b sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 2440 800 0 0 {name=l99c sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2560 760 0 1 {name=l99d sig_type=std_logic lab=n1q}
+T {phase 1 after release only: the comparator clock and run2} 2600 770 0 0 0.2 0.2 {}
 T {late phase 1, about 27 ns after g2 rises (ck1 and ckc rise with g2): DAC selects and chopper clock} 3000 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3100 -250 0 0 {name=R4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3100 -220 0 0 {name=l100 sig_type=std_logic lab=r4}
