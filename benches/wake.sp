@@ -96,6 +96,31 @@ while case < 8
   meas tran f2 find cm2 at=9.34u
   meas tran f3 find cm3 at=9.34u
   meas tran f4 find cm4 at=9.34u
+
+  * the final values must be settled themselves: the mean of the last two samples (one of each
+  * chopper state) may differ from the mean of the two before by a fifteenth of the window at most
+  * (0.67 mV for the outputs, 2 mV for the summing nodes). On the 5 us tails seen after release that
+  * leaves at most a third of the window to come. The old reset moved the summing nodes 3 to 5 mV here.
+  meas tran e1 find cm1 at=8.84u
+  meas tran e2 find cm2 at=8.84u
+  meas tran e3 find cm3 at=8.84u
+  meas tran e4 find cm4 at=8.84u
+  meas tran g1 find cm1 at=8.34u
+  meas tran g2 find cm2 at=8.34u
+  meas tran g3 find cm3 at=8.34u
+  meas tran g4 find cm4 at=8.34u
+  meas tran h1 find cm1 at=7.84u
+  meas tran h2 find cm2 at=7.84u
+  meas tran h3 find cm3 at=7.84u
+  meas tran h4 find cm4 at=7.84u
+  let m1 = (f1 + e1 - g1 - h1)/2
+  let m2 = (f2 + e2 - g2 - h2)/2
+  let m3 = (f3 + e3 - g3 - h3)/2
+  let m4 = (f4 + e4 - g4 - h4)/2
+  let moving = 0
+  if abs(m1) > 0.67e-3 | abs(m2) > 0.67e-3 | abs(m3) > 2e-3 | abs(m4) > 2e-3
+    let moving = 1
+  end
   let k = cycles - 1
   while k >= 0
     let ts = 0.1e-6 + k*500e-9 + 240e-9
@@ -118,12 +143,16 @@ while case < 8
     let k = k - 1
   end
 
-  if settled < 0
+  if settled < 0 | moving > 0
     let t = 1000
   else
     let t = (settled - tref)*1e6
   end
-  echo "wake case $&case: $&t us"
+  let m1 = m1*1e3
+  let m2 = m2*1e3
+  let m3 = m3*1e3
+  let m4 = m4*1e3
+  echo "wake case $&case: $&t us, common modes moved $&m1 $&m2 $&m3 $&m4 mV in the last us"
 
   * every decision of the case, for scripts/decisions.tcl
   wrdata decisions_{$&case}.txt v(xdut.ckc) v(bit) x2 v(xdut.ch1)
