@@ -165,18 +165,19 @@ bench at tt. Its findings follow.
    * - L2
      - OTA1 gain is 47.8 dB at ss_hot and 53.5 dB at ff_hot.
      - serious
-     - Cause found: at 105 C the constant-gm bias raises every vdsat beyond
-       what the stack holds. A redesign with OTA1's own gate lines at lower
-       density reaches 65.7 dB at ss_hot in block runs; not in the design
-       yet, because the layout and the whole-modulator runs must follow.
-     - ota1 row, pending.
+     - At 105 C the constant-gm bias raised every vdsat beyond what the
+       stack holds. OTA1 now has its own gate lines at a quarter of the unit
+       density, drawn in the first integrator: 65.0 dB at ss_hot and 68.4 dB
+       at ff_hot on the extraction.
+     - ota1 row at every corner, on the extracted first integrator.
    * - L3
      - OTA2's common-mode loop shows 30 degrees at ss_cold.
      - serious
-     - lvt CMFB switches of W = 4 to vcmc, with matched refresh switches,
-       gave 68.9 degrees at ss_cold, but are held back until a wake-up
-       miss at ff_cold that came with them is understood.
-     - loop row, pending.
+     - lvt CMFB switches of W = 4 to vcmc, with matched refresh switches:
+       70.0 degrees at ss_cold. The wake-up miss first seen with them came
+       from the simulator's flip-flop faults, and the wake bench now proves
+       its final values settled (doc/failures.rst).
+     - loop row at every corner; wake bench.
    * - L4
      - The OTA1 noise share is five times a hand estimate.
      - serious

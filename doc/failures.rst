@@ -95,14 +95,14 @@ OTA2 common-mode loop at 30 degrees at ss_cold
   bench gave 68.9 degrees for OTA2's common-mode loop at ss_cold and 72
   degrees or more elsewhere, and OTA1's, which shares the cell and had rung
   with 18 to 21% overshoot at ss_cold (about 47 degrees, hidden behind the
-  fit bound described next), 72 degrees. The change is not in the design
-  yet: with it, the wake bench's supply-ramp case at ff_cold judged the
-  modulator settled only 6.54 us after the ramp, against 2.04 us before. In
-  that case the chopper flip-flop was flipped by the simulator at 8.37 us,
-  and the settling is judged against the common modes at 9.34 us, so the
-  change and the simulator's flips could not be told apart in the time
-  left. The bigger refresh switches also draw more charge from vbn at each
-  swap. The CMFB stays as it was until the wake-up is understood.
+  fit bound described next), 72 degrees. The change was first held back
+  because the wake bench's supply-ramp case at ff_cold then read 6.54 us
+  against 2.04 us. That miss came from the simulator: the same netlists
+  gave 2.04 us with that case run alone, and with more nodes saved the miss
+  moved to another case, in which the chopper flip-flop missed three clock
+  edges in reset. With OTA1's decoupled gate lines (next entries) the lvt
+  switches are in the design, and the loop bench gives 69.9 degrees at
+  ss_cold on the extracted first integrator.
 
 Phase margins printed at the edge of the fit
   The second-order fit of the loop bench returned 89.96 degrees, the top of
@@ -282,4 +282,61 @@ Tracking at the fast corners (open)
   decisions per conversion, so those runs prove nothing about the loop yet.
   ff_hot missed at 0 and +0.7 FS (2.98 and 3.93 %FS) with no wrong decision
   and 2 and 16 chopper faults, which cannot account for it; the cause is not
-  analysed yet.
+  analysed yet. With the redesigned OTA1 and the extracted first integrator
+  ff_hot gave 1.69 %FS at +0.7 FS, with no wrong decision and 28 chopper
+  faults (signoff sim of the convert bench).
+
+OTA1 gain at 105 C
+  The ota1 bench read 47.8 dB at ss_hot and 53.5 dB at ff_hot. At 105 C
+  the constant-gm bias raises every vdsat, so the PMOS sources sat at theirs
+  even at mid swing and the cascodes left saturation at the ends of the
+  swing; retuning vbnc and vbpc gave at most 49.4 dB. OTA1 now has its own
+  gate lines, mirrored from the shared bias at a quarter of the unit
+  density for the sources and sinks, with short, narrower NMOS cascodes to
+  keep the fold-node pole high, and 1 pF on its n-side lines against the
+  CMFB refresh charge. Block runs gave 70.8, 68.2, 65.7, 72.5 and 68.5 dB at
+  tt, ss_cold, ss_hot, ff_cold and ff_hot, and the extracted first
+  integrator 65.0 dB at ss_hot and 68.4 dB at ff_hot (signoff sim of the ota1
+  bench). It costs about 47 uA of supply and 3.6 times the gate area.
+
+OTA1 gain at the crossed corners (open)
+  At the crossings outside the locked corners (benches/crossed.toml, one
+  run of each short bench by hand) OTA1 gave 36.0 dB with fast transistors
+  at 105 C and 1.62 V with low resistors and capacitors, and 36.7 dB with
+  slow transistors at 105 C and 1.62 V with low ones. Low resistors raise
+  the bias current by about half, and at 1.62 V the folded cascode runs out
+  of headroom: vbpc bottoms out at 0.145 V, the PMOS sources are in triode
+  at every output level, and at the low output end the NMOS cascode has
+  0.13 V across it against 0.22 V of vdsat. With the redesigned OTA1 the
+  same two cases gave 56.3 and 57.4 dB, and shorter gate-line resistors
+  59.1 and 58.3 dB, at the cost of 4 dB at mid swing, with the CMFB sinks
+  then at their limit. The case stays listed in the README.
+
+Whole-modulator runs slower on the extraction
+  A conversion at tt took 27.4 CPU-minutes on Magic's extraction of the
+  first integrator (then with the earlier OTA1), against about 17 on the
+  schematic in the check run. In a 30 us cut of that conversion the
+  extraction took 510 s, the same without its parasitic capacitors 474 s,
+  and the schematic 277 s: the cost lay in the drawn fingers, each its own
+  transistor instance (166 of them, 94 after merging). make extract now
+  merges parallel fingers into one instance with m, as LVS does, and keeps
+  every capacitor (scripts/merge.tcl). The cut then took 295 s, and the
+  whole conversion 23.8 CPU-minutes under the same load.
+
+Wake-up judged against values still moving
+  The wake bench judged each case settled against the common modes at its
+  last sample, 9.34 us, but those were still moving. During reset no phase
+  was on, so the bottom plates of Cs and Cr floated, near 1.5 V after the
+  supply ramp. At the first phase 1 after release they were pulled to the
+  input, VREF and VSS, VCMI fell from 0.445 V to 0.11 V, and it recovered
+  through its 75 kOhm divider with a time constant of about 6 us, the
+  summing nodes following it. Against values at 19.34 us the ramp case at
+  ff_cold read 5.04 us instead of 2.04. Phase 1 (ck1 and ck1d) now runs
+  through the reset count, so the capacitors hold their phase-1 charge
+  while the strong divider holds VCMI, and rst releases into a normal
+  phase 1. The bench now fails a case whose final common modes moved by
+  more than a fifteenth of their window over the last microsecond; the old
+  reset moved the summing nodes 3 to 5 mV there and failed every case at
+  ff_cold, and the new one moves them by 1.5 mV at most (signoff sim of the
+  wake bench at ss_hot and ff_hot).
+

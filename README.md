@@ -17,8 +17,9 @@ scale, with no comparator decision against the sign of x2, and ss_cold and
 ss_hot track within 0.75%. ff_cold and ff_hot miss the specification's 1% at
 two inputs each, and at ff_cold the simulator still flips the kit cells'
 latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
-DRC and matched in LVS. The sinc3 decimator and the real-number model are not
-built yet. signoff/pending lists every part and figure still open.
+DRC and matched in LVS, and every bench that holds it simulates its
+extraction. The sinc3 decimator and the real-number model are not built yet.
+signoff/pending lists every part and figure still open.
 
 ## Block diagram
 
@@ -67,12 +68,14 @@ rises, so the SR latch holds BIT well before the choppers swap.
 
 ## Results
 
-All figures below come from the schematic (transistors with kit models and
+The figures below come from the schematic (transistors with kit models and
 junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
-brackets. "Check run" is `make check` through .ci/run on a clean clone of
-the previous landing, the commit that ended the comparator clock at ck1d, on
-8 cores. Noise is an estimate from .noise.
+brackets. Rows marked "extracted" come from runs with Magic's extraction of
+the drawn first integrator in place of its schematic. "Check run" is `make
+check` through .ci/run on a clean clone of the previous landing, on 8 cores;
+"signoff sim" marks single-bench runs made for this landing after the change
+that they measure. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
@@ -80,15 +83,15 @@ the previous landing, the commit that ended the comparator clock at ck1d, on
 | wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0 | 0, own rows at tt | convert, check run |
 | chopper faults per conversion (up to 66 at ff_cold, missed) | 1 to 5 | 0, own row at tt | convert, check run |
 | active supply current | 368.7 uA | 600 uA | convert, check run |
-| OTA1 dc gain in place, lower end of +-0.28 V per side (47.8 dB at ss_hot, missed) | 63.7 dB | 60 dB | ota1, check run |
+| OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
-| wake-up, worst of eight cases (3.54 us at ss_cold) | 2.87 us | 5 us | wake, check run |
+| wake-up, worst of eight cases, with settled final values (3.24 us at ss_hot) | see the check run | 5 us | wake, signoff sim at ss_hot and ff_hot |
 | sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
-| phase margin, OTA1 differential loop (64.4 deg at ss_cold) | 72.4 deg | 60 deg | loop, signoff sim at each corner |
+| phase margin, OTA1 differential loop (65.1 deg at ss_cold on the schematic, at least 89.96 extracted) | at least 89.96 deg | 60 deg | loop, signoff sim at each corner |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, signoff sim at each corner |
-| phase margin, OTA1 common-mode loop (49.9 deg at ss_cold) | 71.7 deg | 45 deg | loop, signoff sim at each corner |
-| phase margin, OTA2 common-mode loop (30.8 deg at ss_cold, missed) | 71.6 deg | 45 deg | loop, signoff sim at each corner |
+| phase margin, OTA1 common-mode loop (72.6 deg at ss_cold; 72.8 extracted) | 73.8 deg | 45 deg | loop, signoff sim at each corner |
+| phase margin, OTA2 common-mode loop (70.0 deg at ss_cold; 69.9 extracted) | 86.6 deg | 45 deg | loop, signoff sim at each corner |
 | in-band input noise at 105 C, estimate from .noise (8.0 uV at ss_hot) | 10.1 uV at ff_hot, 8.3 uV at tt | 20 uV (stretch) | noise, signoff sim at each corner |
 | clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
 | residual offset, 30 samples, mean and 3 sigma (0.060 mV over the 21 samples without a chopper fault) | 2.89 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
@@ -104,6 +107,16 @@ from the check run of the previous landing, and the check run of this one
 repeats them all. The noise bench takes the differential charge on both
 sides' sampling capacitors, referred to the differential input, so noise
 that reaches both sides alike through the bias lines cancels.
+
+The loop figures at every corner come from the schematic with the lvt CMFB
+switches, and those marked extracted from a run at ss_cold with the drawn
+first integrator. The OTA1 gain at tt comes from the integ1 configuration,
+whose bench is the same. The tracking figures are those of the previous
+check run, on the earlier OTA1 and CMFB; with this landing's design and the
+extracted first integrator, conversions at tt gave 0.41 and 0.46 %FS at 0
+and +0.7 FS with no wrong decision and 0 and 1 chopper faults, and ff_hot
+1.69 %FS at +0.7 FS (signoff sim). The check run of this landing repeats
+them all.
 
 Every whole-modulator run is checked against what the circuit must never do.
 scripts/decisions.tcl compares each decision with the sign of x2 taken 1 ns
@@ -144,14 +157,44 @@ choppers, mirrored about the differential axis, and OTA1, whose input pair
 is interdigitated ABBA in its own tied well, each sit in their own p+ guard
 ring, and every well is tied inside. signoff/integ1.toml judges DRC, LVS and
 extraction, and simulates OTA1's gain bench with the extracted first
-integrator: 64.0 dB at tt and 47.3 dB at ss_hot, the schematic's pattern
-(signoff run of the integ1 configuration on this landing's layout; signoff
-counts the row as schematic while the rest of the bench is not drawn). Its
-planted fault moves one Ci1 unit into the Cs1 group, which LVS must reject.
-The block measures 276.7 by 503.8 um. The whole-modulator benches still use
-the schematic of the first integrator.
+integrator (signoff counts the row as schematic while the rest of the bench
+is not drawn). Its planted fault moves one Ci1 unit into the Cs1 group, which
+LVS must reject. The block covers 162,400 um2 (signoff's area figure). `make extract` writes the extraction with
+parallel fingers merged into one instance (scripts/merge.tcl), which the
+whole-modulator benches simulate through the integ1 entry of
+signoff/chopmod.toml; unmerged, the drawn fingers took a conversion from
+about 17 to 27 CPU-minutes. The top-level wires between the blocks are not
+drawn, so spice/wire_loads.spice still estimates them.
 
 ![integ1 layout](doc/integ1.png)
+
+## Crossed corners
+
+The locked corners pair slow transistors with high resistors and capacitors
+and fast ones with low. benches/crossed.toml adds the crossings that the
+specification's ranges also allow, and is run by hand, one bench at a time,
+outside continuous integration (`signoff sim benches/crossed.toml BENCH
+--corner NAME`). Its corners are slow transistors at -40 C and 1.98 V
+(ss_cold_vmax), fast ones at 105 C and 1.62 V (ff_hot_vmin), fast ones with
+high resistors and capacitors at 1.98 V, cold and hot (ff_rchigh_cold,
+ff_rchigh_hot), and slow ones with low resistors and capacitors at 1.62 V,
+hot and cold (ss_rclow_hot, ss_rclow_cold). The startup, sleep, ota1, loop,
+comp, noise, clockgen and switch benches were run once at each on the
+previous landing's design; convert, wake and offset were not run there.
+
+| crossed corner | missed |
+|---|---|
+| ss_cold_vmax, ff_rchigh_cold, ff_rchigh_hot | nothing |
+| ff_hot_vmin | OTA1 gain 36.0 dB (56.3 dB with the redesigned OTA1) |
+| ss_rclow_hot | OTA1 gain 36.7 dB (57.4 dB with the redesigned OTA1) |
+| ss_rclow_cold | OTA1 gain 59.75 dB (69.3 dB with the redesigned OTA1); OTA1 differential margin 58.9 deg and OTA2 common-mode margin 21.5 deg (61.1 and 65.7 deg with the redesigned OTA1 and the lvt CMFB switches); the noise bench finds no operating point |
+
+Low resistors raise the bias current by about half, and at 1.62 V OTA1's
+folded cascode runs out of headroom (doc/failures.rst). The OTA1 gain at
+105 C and 1.62 V with low resistors stays open with its cause; the figures
+in brackets come from scratch runs of the redesigned cell. The active
+current reaches 497 uA at ff_hot_vmin, where the specification's 600 uA row
+does not apply.
 
 ## What changed from the published design
 
@@ -193,10 +236,10 @@ build/layout. While working, `signoff sim signoff/chopmod.toml BENCH
 | bench | what it runs |
 |---|---|
 | convert | whole modulator at a DC input, 256 bits after RUN; sinc2 average (scripts/sinc2.tcl), supply current, x1 and x2 peaks, decision and chopper counts (scripts/decisions.tcl) |
-| wake | enable at four clock phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp; judged on output and summing-node common modes, states in range and RUN; decision and chopper counts over all cases |
+| wake | enable at four clock phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp; judged on output and summing-node common modes against final values that must themselves have settled over the last microsecond, states in range and RUN; decision and chopper counts over all cases |
 | startup | bias from zero current by EN and by supply ramps of 1 us and 1 ms, against an independent forced-on copy |
 | sleep | EN low with the clock running, after a conversion |
-| ota1 | OTA1 in place, integrator ramped to both ends of +-0.28 V per side, gain from settled pairs (scripts/ota_gain.tcl) |
+| ota1 | OTA1 in place, bias started by EN, integrator ramped to both ends of +-0.28 V per side, gain from settled pairs (scripts/ota_gain.tcl) |
 | offset | first integrator with bias and clock generator, input shorted, drift over 16 chopping periods; x1 step, chopper and DAC-select checks of every cycle (scripts/steps.tcl) |
 | loop | both integrators held in each phase and chop state, charge steps through kit capacitors, phase margin by a second-order fit (scripts/phase_margin.tcl) |
 | comp | comparator at +-1 mV on a 4 ns clock pulse, with the SR latch flipping each decision |
