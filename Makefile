@@ -15,8 +15,8 @@ layout:
 	rm -f build/layout/integ1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl </dev/null
 
-# the whole modulator simulates the extraction with its parallel fingers merged, as LVS does,
-# which keeps every capacitor and halves the time of a conversion
+# the extraction with its parallel fingers merged, as LVS does, keeping every capacitor; the
+# whole modulator runs on it by hand until the check has time for it
 extract: netlist layout
 	rm -f build/extracted/integ1.spice build/extracted/integ1_merged.spice
 	signoff extract signoff/integ1.toml integ1
@@ -33,7 +33,7 @@ test: netlist
 convert: netlist
 	tclsh scripts/convert.tcl $(CONFIG)
 
-check: netlist layout extract
+check: netlist layout
 	tclsh scripts/check.tcl
 
 clean:

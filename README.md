@@ -17,8 +17,8 @@ scale, with no comparator decision against the sign of x2, and ss_cold and
 ss_hot track within 0.75%. ff_cold and ff_hot miss the specification's 1% at
 two inputs each, and at ff_cold the simulator still flips the kit cells'
 latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
-DRC and matched in LVS, and every bench that holds it simulates its
-extraction. The sinc3 decimator and the real-number model are not built yet.
+DRC and matched in LVS; the benches that hold it run on its extraction by
+hand, and the check still simulates its schematic for lack of time. The sinc3 decimator and the real-number model are not built yet.
 signoff/pending lists every part and figure still open.
 
 ## Block diagram
@@ -160,10 +160,11 @@ extraction, and simulates OTA1's gain bench with the extracted first
 integrator (signoff counts the row as schematic while the rest of the bench
 is not drawn). Its planted fault moves one Ci1 unit into the Cs1 group, which
 LVS must reject. The block covers 162,400 um2 (signoff's area figure). `make extract` writes the extraction with
-parallel fingers merged into one instance (scripts/merge.tcl), which the
-whole-modulator benches simulate through the integ1 entry of
-signoff/chopmod.toml; unmerged, the drawn fingers took a conversion from
-about 17 to 27 CPU-minutes. The top-level wires between the blocks are not
+parallel fingers merged into one instance (scripts/merge.tcl), and
+`signoff sim benches/extracted.toml BENCH --corner NAME` runs a bench of the
+whole modulator on it; unmerged, the drawn fingers took a conversion from
+about 17 to 27 CPU-minutes. The check does not use it yet: with it, a check
+run of this landing was on course to pass its 120-minute limit. The top-level wires between the blocks are not
 drawn, so spice/wire_loads.spice still estimates them.
 
 ![integ1 layout](doc/integ1.png)
