@@ -80,9 +80,9 @@ that they measure. Noise is an estimate from .noise.
 | figure | result at tt | limit | run |
 |---|---|---|---|
 | sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.75, ss_hot 0.063; missed at ff_cold, 2.70 at 0 FS, and ff_hot, 3.93 at +0.7 FS) | 0 to 0.087 %FS | 1 %FS | convert, check run |
-| wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0 | 0, own rows at tt | convert, check run |
+| wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0; 0 and 0 to 5 in this landing's stopped check run, missed | 0, own rows at tt | convert, check run |
 | chopper faults per conversion (up to 66 at ff_cold, missed) | 1 to 5 | 0, own row at tt | convert, check run |
-| active supply current | 368.7 uA | 600 uA | convert, check run |
+| active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
 | OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
 | wake-up, worst of eight cases, with settled final values (3.24 us at ss_hot) | see the check run | 5 us | wake, signoff sim at ss_hot and ff_hot |
@@ -111,12 +111,18 @@ that reaches both sides alike through the bias lines cancels.
 The loop figures at every corner come from the schematic with the lvt CMFB
 switches, and those marked extracted from a run at ss_cold with the drawn
 first integrator. The OTA1 gain at tt comes from the integ1 configuration,
-whose bench is the same. The tracking figures are those of the previous
-check run, on the earlier OTA1 and CMFB; with this landing's design and the
-extracted first integrator, conversions at tt gave 0.41 and 0.46 %FS at 0
-and +0.7 FS with no wrong decision and 0 and 1 chopper faults, and ff_hot
-1.69 %FS at +0.7 FS (signoff sim). The check run of this landing repeats
-them all.
+whose bench is the same. The tracking figures in the table are those of the
+previous check run, on the earlier OTA1 and CMFB. A check run of this
+landing's design on the extracted first integrator (.ci/run on a clean clone
+of the commit before the check went back to the schematic) was stopped after
+its first 13 conversions, 48 minutes in, because it was on course to pass the
+120-minute limit. Those conversions tracked within 0.15 to 0.92 %FS at tt
+and 0.05 to 0.22 %FS at ss_cold (-0.7 to 0 FS), with no wrong decision, 0 to
+4 chopper faults, 0 to 5 BIT changes outside the decision window at tt (none
+at ss_cold) and 418.6 uA at tt. On the schematic of this design, the five
+conversions at tt tracked within 0.022 %FS with 415.7 uA (signoff sim, before
+the phase-1 change of the clock generator), and ff_hot on the extraction
+1.69 %FS at +0.7 FS (signoff sim).
 
 Every whole-modulator run is checked against what the circuit must never do.
 scripts/decisions.tcl compares each decision with the sign of x2 taken 1 ns
@@ -131,14 +137,16 @@ and keeps the step, because the few fC that moved lie under its truncation
 floor (doc/failures.rst). A single flip moves a sinc2 average by at most
 about 0.05 %FS, but shifts an offset sample by up to 3 mV.
 
-The check run of the previous landing took 73.3 minutes on 8 cores. That of
-this landing (the commit that put the CMFB switches back, .ci/run on a clean
-clone, 8 cores) took 79.1 minutes and 598 CPU-minutes, and ended SIGNOFF OPEN
-for both configurations. Its longest benches, as wall time of each run with
-eight side by side: the 25 conversions 442 minutes (17 at tt, 16 at ss_cold
-and 24 at ff_cold for 0 FS), the 30 offset samples 52, the wake bench 39
-(five corners), the clock generator bench 20, and the integ1 configuration
-about 8 minutes of the run's wall time.
+The check run of the landing before this one (.ci/run on a clean clone, 8
+cores) took 79.1 minutes and 598 CPU-minutes, and ended SIGNOFF OPEN for both
+configurations. Its longest benches, as wall time of each run with eight side
+by side: the 25 conversions 442 minutes (17 at tt, 16 at ss_cold and 24 at
+ff_cold for 0 FS), the 30 offset samples 52, the wake bench 39 (five
+corners), the clock generator bench 20, and the integ1 configuration about 8
+minutes of the run's wall time. This landing's check run on the extraction
+took 33 minutes for the first eight conversions (tt and three at ss_cold),
+with up to four helper simulations running beside it; the whole-modulator
+runs on the schematic of this design take 16 to 24 CPU-minutes each.
 build/signoff/chopmod/spec/values.csv holds every figure at every corner.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
