@@ -169,7 +169,8 @@ bench at tt. Its findings follow.
        stack holds. OTA1 now has its own gate lines at a quarter of the unit
        density, drawn in the first integrator: 65.0 dB at ss_hot and 68.4 dB
        at ff_hot on the extraction.
-     - ota1 row at every corner, on the extracted first integrator.
+     - ota1 row at every corner; the extracted figures from hand runs through
+       benches/extracted.toml and the integ1 configuration.
    * - L3
      - OTA2's common-mode loop shows 30 degrees at ss_cold.
      - serious
@@ -191,7 +192,10 @@ bench at tt. Its findings follow.
      - Not mended yet. The check run of the ckc change took 73.3 minutes,
        67 of them for the 25 conversions (466 CPU-minutes), and that of the
        layout landing 79.1 minutes (598 CPU-minutes, 442 of them in the
-       conversions); a leaner clock generator is the main lever.
+       conversions); a leaner clock generator is the main lever. A check
+       run with the extracted first integrator and the redesigned OTA1 was
+       stopped at 48 minutes, on course to pass 120, so the check simulates
+       the schematic and the extraction runs by hand.
      - the check's time in the README.
    * - L6
      - The phase-margin fit returns the top of its damping range as a value.
