@@ -94,7 +94,7 @@ that they measure. Noise is an estimate from .noise.
 | phase margin, OTA2 common-mode loop (70.0 deg at ss_cold; 69.9 extracted) | 86.6 deg | 45 deg | loop, signoff sim at each corner |
 | in-band input noise at 105 C, estimate from .noise (8.0 uV at ss_hot) | 10.1 uV at ff_hot, 8.3 uV at tt | 20 uV (stretch) | noise, signoff sim at each corner |
 | clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
-| residual offset, 30 samples, mean and 3 sigma (0.060 mV over the 21 samples without a chopper fault) | 2.89 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
+| residual offset, 30 samples, mean and 3 sigma (0.042 mV over the 25 samples without a chopper fault) | 2.50 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
 
 Each phase margin comes from a second-order fit of the closed-loop step,
 held to that of a second-order loop with the record's own overshoot where
