@@ -12,8 +12,9 @@ latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
 and overload clearing.
 
 The whole modulator is simulated in transistors. At the typical corner the
-sinc2 average of 256 bits tracks all five DC inputs within 0.022% of full
-scale on the schematic and within 0.92% on the extracted first integrator,
+sinc2 average of 256 bits tracked all five DC inputs within 0.022% of full
+scale on the schematic before the clock generator's last change (0.036% at
+0 FS after it) and within 0.92% on the extracted first integrator,
 with no comparator decision against the sign of x2, and in the last full
 check run ss_cold and ss_hot tracked within 0.75%. ff_cold and ff_hot miss the specification's 1% at
 two inputs each, and at ff_cold the simulator still flips the kit cells'
