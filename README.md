@@ -87,14 +87,14 @@ that they measure. Noise is an estimate from .noise.
 | active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
 | OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
-| wake-up, worst of eight cases, with settled final values (3.24 us at ss_hot) | see the check run | 5 us | wake, signoff sim at ss_hot and ff_hot |
-| sleep current, EN low, CLK running (0.76 uA at ff_hot) | 0.003 uA | 10 uA | sleep, check run |
+| wake-up, worst of eight cases, with settled final values (3.24 us at ss_hot) | 2.87 us | 5 us | wake, signoff sim at each corner |
+| sleep current, EN low, CLK running (0.82 uA at ff_hot, signoff sim of this landing) | 0.003 uA | 10 uA | sleep, check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
 | phase margin, OTA1 differential loop (65.1 deg at ss_cold on the schematic, at least 89.96 extracted) | at least 89.96 deg | 60 deg | loop, signoff sim at each corner |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, signoff sim at each corner |
 | phase margin, OTA1 common-mode loop (72.6 deg at ss_cold; 72.8 extracted) | 73.8 deg | 45 deg | loop, signoff sim at each corner |
 | phase margin, OTA2 common-mode loop (70.0 deg at ss_cold; 69.9 extracted) | 86.6 deg | 45 deg | loop, signoff sim at each corner |
-| in-band input noise at 105 C, estimate from .noise (8.0 uV at ss_hot) | 10.1 uV at ff_hot, 8.3 uV at tt | 20 uV (stretch) | noise, signoff sim at each corner |
+| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.3 uV at ff_hot, 9.0 uV at tt | 20 uV (stretch) | noise, signoff sim at tt, ss_hot and ff_hot |
 | clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
 | residual offset, 30 samples, mean and 3 sigma (0.042 mV over the 25 samples without a chopper fault) | 2.50 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
 
