@@ -340,3 +340,15 @@ Wake-up judged against values still moving
   ff_cold, and the new one moves them by 1.5 mV at most (signoff sim of the
   wake bench at ss_hot and ff_hot).
 
+
+OTA1 gain at ss_cold on the first extraction of the new OTA1
+  The integ1 configuration first gave 44.3 dB at ss_cold, against 68.2 dB on
+  the schematic. The ota1 bench refreshed the CMFB only until 2 us while vbn
+  was still being pulled by the refresh charge (0.59 V at 1.95 us against
+  0.77 V), and the W = 1 CMFB switch to vcmc did not conduct until reset
+  ended. The charge shared at that moment left the output common mode 35 mV
+  high, where the PMOS cascodes leave saturation at the top of the swing. A
+  bench that refreshed until 4 us gave 64.9 dB. The bench now raises EN after
+  the operating point, and the CMFB switches are the lvt W = 4 devices: the
+  extracted first integrator gives 65.7 dB at ss_cold (signoff sim of the
+  ota1 bench in the integ1 configuration).
