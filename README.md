@@ -13,10 +13,12 @@ and overload clearing.
 
 The whole modulator is simulated in transistors. At the typical corner the
 sinc2 average of 256 bits tracked all five DC inputs within 0.022% of full
-scale on the schematic before the clock generator's last change (0.036% at
-0 FS after it) and within 0.92% on the extracted first integrator,
-with no comparator decision against the sign of x2, and in the last full
-check run ss_cold and ss_hot tracked within 0.75%. ff_cold and ff_hot miss the specification's 1% at
+scale on the schematic before the clock generator's last change; after it,
+four inputs track within 0.036% but +0.35 FS misses the specification's 1%
+at 1.46%, in a run with 11 simulator flips of the SR latch and 6 of the
+chopper flip-flop (signoff sim). No comparator decision goes against the
+sign of x2, and in the last full check run ss_cold and ss_hot tracked within
+0.75%. ff_cold and ff_hot miss the specification's 1% at
 two inputs each, and at ff_cold the simulator still flips the kit cells'
 latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
 DRC and matched in LVS; the benches that hold it run on its extraction by
@@ -81,9 +83,9 @@ that they measure. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.75, ss_hot 0.063; missed at ff_cold, 2.70 at 0 FS, and ff_hot, 3.93 at +0.7 FS) | 0 to 0.087 %FS | 1 %FS | convert, check run |
-| wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0; 0 and 0 to 5 in this landing's stopped check run, missed | 0, own rows at tt | convert, check run |
-| chopper faults per conversion (up to 66 at ff_cold, missed) | 1 to 5 | 0, own row at tt | convert, check run |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.75, ss_hot 0.063; missed at ff_cold, 2.70 at 0 FS, and ff_hot, 3.93 at +0.7 FS) | 0 to 0.087 %FS; 0.005 to 1.46 %FS on this landing's design, missed at +0.35 FS | 1 %FS | convert, check run; this landing's design by signoff sim at tt |
+| wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0; 0 and 0 to 11 on this landing's design, missed | 0, own rows at tt | convert, check run |
+| chopper faults per conversion (up to 66 at ff_cold, missed) | 1 to 5; 1 to 6 on this landing's design | 0, own row at tt | convert, check run; signoff sim at tt |
 | active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
 | OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
