@@ -215,5 +215,6 @@ bench at tt. Its findings follow.
      - serious
      - ckc = NOR(n1, ck1d) ends the evaluation about 6 ns after it starts,
        long before the swap; the comp bench runs on a 4 ns pulse.
-     - convert's late_bit_changes and wrong_decisions at 0 in the five
-       conversions at tt; comp row.
+     - convert's wrong_decisions at 0 in the five conversions at tt; its
+       late_bit_changes, 0 in the previous check run, now count simulator
+       flips of the SR latch at the phase-1 edge (pending); comp row.

@@ -352,3 +352,14 @@ OTA1 gain at ss_cold on the first extraction of the new OTA1
   the operating point, and the CMFB switches are the lvt W = 4 devices: the
   extracted first integrator gives 65.7 dB at ss_cold (signoff sim of the
   ota1 bench in the integ1 configuration).
+
+Tracking at tt after the OTA1, CMFB and reset changes (open)
+  With the redesigned OTA1, the lvt CMFB switches and phase 1 running through
+  reset, the five conversions at tt on the schematic tracked within 0.005 to
+  0.036 %FS except +0.35 FS, which gave 1.46 %FS (signoff sim of the convert
+  bench). That run had no wrong decision, but 11 changes of BIT outside the
+  decision window and 6 chopper faults, the most of the five. Each BIT change
+  falls about 13 ns after CLK with ckc still at 0 V and crosses in one step
+  with an overshoot to 1.94 V, in both directions, so it is a flip of the SR
+  latch by the simulator. Which change, or whether the flips alone, moved the
+  average has not been analysed.
