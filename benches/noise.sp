@@ -46,6 +46,11 @@ eqr1 q2 q1 xi1.tp xi1.brp 0.5
 eqs2 q3 q2 xi1.bsn xi1.tn 0.5
 eqr2 q q3 xi1.brn xi1.tn 0.5
 
+* A 10 GOhm shunt on every node lets the operating point converge at ss_cold and with slow
+* transistors and low resistors, where it failed; the figures at the other corners move by
+* less than 0.001 uV.
+.options rshunt=1e10
+
 .control
 * Phase 1: the charge that the top plates keep when ck1 opens, over all frequencies. Phase 2:
 * the charge that they keep when ck2 opens, which the integrating capacitors miss. OTA1's

@@ -363,3 +363,11 @@ Tracking at tt after the OTA1, CMFB and reset changes (open)
   with an overshoot to 1.94 V, in both directions, so it is a flip of the SR
   latch by the simulator. Which change, or whether the flips alone, moved the
   average has not been analysed.
+
+Noise bench without an operating point at slow corners
+  At ss_cold, and at the crossed corner of slow transistors with low
+  resistors at -40 C, the noise bench's operating point failed through
+  gmin and source stepping, so the bench printed no figure. Neither corner
+  carries the noise row, which is judged at 105 C. A 10 GOhm shunt on every
+  node (rshunt) lets both converge, and moves the figures at the other
+  locked corners by less than 0.001 uV.

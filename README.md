@@ -200,7 +200,7 @@ previous landing's design; convert, wake and offset were not run there.
 | ss_cold_vmax, ff_rchigh_cold, ff_rchigh_hot | nothing |
 | ff_hot_vmin | OTA1 gain 36.0 dB (56.3 dB with the redesigned OTA1) |
 | ss_rclow_hot | OTA1 gain 36.7 dB (57.4 dB with the redesigned OTA1) |
-| ss_rclow_cold | OTA1 gain 59.75 dB (69.3 dB with the redesigned OTA1); OTA1 differential margin 58.9 deg and OTA2 common-mode margin 21.5 deg (61.1 and 65.7 deg with the redesigned OTA1 and the lvt CMFB switches); the noise bench finds no operating point |
+| ss_rclow_cold | OTA1 gain 59.75 dB (69.3 dB with the redesigned OTA1); OTA1 differential margin 58.9 deg and OTA2 common-mode margin 21.5 deg (61.1 and 65.7 deg with the redesigned OTA1 and the lvt CMFB switches) |
 
 Low resistors raise the bias current by about half, and at 1.62 V OTA1's
 folded cascode runs out of headroom (doc/failures.rst). The OTA1 gain at
@@ -208,6 +208,14 @@ folded cascode runs out of headroom (doc/failures.rst). The OTA1 gain at
 in brackets come from scratch runs of the redesigned cell. The active
 current reaches 497 uA at ff_hot_vmin, where the specification's 600 uA row
 does not apply.
+
+The noise bench found no operating point at ss_rclow_cold, nor at the
+locked ss_cold corner, where no row asks for it. With a 10 GOhm shunt on
+every node it converges at both, and the figures at the other locked corners
+move by less than 0.001 uV. On this landing's design it gives 6.4 to 11.3 uV
+over the locked corners and 7.2 to 10.5 uV over the six crossed ones (signoff
+sim of the noise bench, schematic, an estimate from .noise), against the
+specification's 20 uV at 105 C.
 
 ## What changed from the published design
 
