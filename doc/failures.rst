@@ -361,8 +361,13 @@ Tracking at tt after the OTA1, CMFB and reset changes (open)
   decision window and 6 chopper faults, the most of the five. Each BIT change
   falls about 13 ns after CLK with ckc still at 0 V and crosses in one step
   with an overshoot to 1.94 V, in both directions, so it is a flip of the SR
-  latch by the simulator. Which change, or whether the flips alone, moved the
-  average has not been analysed.
+  latch by the simulator. A rerun of +0.35 FS with x1 recorded showed that
+  every x1 step matched the comparator's decision. In cycle 143 of 256,
+  near the centre of the sinc2 window, the bench's kit capture flip-flop
+  recorded a high bit although BIT had been low for 475 ns before the clock
+  edge, and one wrong record there moves the average by about 1.4 %FS. A
+  bench that reads BIT 2 ns before each CLK rise, with a 55 fF MIM load on
+  each SR latch node, is ready but not landed.
 
 Noise bench without an operating point at slow corners
   At ss_cold, and at the crossed corner of slow transistors with low

@@ -15,8 +15,9 @@ The whole modulator is simulated in transistors. At the typical corner the
 sinc2 average of 256 bits tracked all five DC inputs within 0.022% of full
 scale on the schematic before the clock generator's last change; after it,
 four inputs track within 0.036% but +0.35 FS misses the specification's 1%
-at 1.46%, in a run with 11 simulator flips of the SR latch and 6 of the
-chopper flip-flop (signoff sim). No comparator decision goes against the
+at 1.46%. That miss was traced to the testbench: its kit capture flip-flop
+recorded one bit that the loop had not applied (doc/failures.rst has the
+cause, and the mend is not landed yet). No comparator decision goes against the
 sign of x2, and in the last full check run ss_cold and ss_hot tracked within
 0.75%. ff_cold and ff_hot miss the specification's 1% at
 two inputs each, and at ff_cold the simulator still flips the kit cells'
@@ -141,8 +142,11 @@ and keeps the step, because the few fC that moved lie under its truncation
 floor (doc/failures.rst). A single flip moves a sinc2 average by at most
 about 0.05 %FS, but shifts an offset sample by up to 3 mV.
 
-The check run of the landing before this one (.ci/run on a clean clone, 8
-cores) took 79.1 minutes and 598 CPU-minutes, and ended SIGNOFF OPEN for both
+The check run of this landing (.ci/run on a clean clone of its
+noise-bench commit, 8 cores) took 109.7 minutes, with two helper simulations
+beside it for most of its first hour, and ended SIGNOFF OPEN for both
+configurations. The check run of the landing before (.ci/run on a clean
+clone, 8 cores) took 79.1 minutes and 598 CPU-minutes, and ended SIGNOFF OPEN for both
 configurations. Its longest benches, as wall time of each run with eight side
 by side: the 25 conversions 442 minutes (17 at tt, 16 at ss_cold and 24 at
 ff_cold for 0 FS), the 30 offset samples 52, the wake bench 39 (five
