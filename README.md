@@ -18,10 +18,10 @@ four inputs track within 0.036% but +0.35 FS misses the specification's 1%
 at 1.46%. That miss was traced to the testbench: its kit capture flip-flop
 recorded one bit that the loop had not applied (doc/failures.rst has the
 cause, and the mend is not landed yet). No comparator decision goes against the
-sign of x2, and in the last full check run ss_cold and ss_hot tracked within
-0.75%. ff_cold and ff_hot miss the specification's 1% at
-two inputs each, and at ff_cold the simulator still flips the kit cells'
-latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
+sign of x2. In this landing's check run ss_cold and ss_hot tracked within
+0.099%, while ff_cold missed the specification's 1% at one input (1.36% at
++0.35 FS) and ff_hot at four (up to 9.54% at +0.35 FS, schematic); at
+ff_cold the simulator still flips the kit cells' latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
 DRC and matched in LVS; the benches that hold it run on its extraction by
 hand, and the check still simulates its schematic for lack of time. The sinc3 decimator and the real-number model are not built yet.
 signoff/pending lists every part and figure still open.
@@ -84,9 +84,9 @@ that they measure. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.75, ss_hot 0.063; missed at ff_cold, 2.70 at 0 FS, and ff_hot, 3.93 at +0.7 FS) | 0 to 0.087 %FS; 0.005 to 1.46 %FS on this landing's design, missed at +0.35 FS | 1 %FS | convert, check run; this landing's design by signoff sim at tt |
-| wrong decisions and BIT changes outside the decision window, per conversion (up to 2 and 40 at ff_cold) | 0 and 0; 0 and 0 to 11 on this landing's design, missed | 0, own rows at tt | convert, check run |
-| chopper faults per conversion (up to 66 at ff_cold, missed) | 1 to 5; 1 to 6 on this landing's design | 0, own row at tt | convert, check run; signoff sim at tt |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.032; missed at ff_cold, 1.36 at +0.35 FS, and ff_hot, 9.54 at +0.35 FS) | 0.005 to 1.46 %FS, missed at +0.35 FS | 1 %FS | convert, this landing's check run, schematic |
+| wrong decisions and BIT changes outside the decision window, per conversion (0 and up to 54 at ff_cold) | 0, and 0 to 11, missed | 0, own rows at tt | convert, this landing's check run, schematic |
+| chopper faults per conversion (up to 62 at ff_hot, missed) | 1 to 6, missed | 0, own row at tt | convert, this landing's check run, schematic |
 | active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
 | OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
