@@ -29,9 +29,10 @@ xclr clrs 0 0 vddb vddb clr sky130_fd_sc_hd__inv_1
 .include $ROOT/spice/chopmod.spice
 xdut vdd 0 vref inp inn clk en clr bit run chopmod
 
-* outputs into kit flip-flops, as the decimator takes them
-xqbit clk bit 0 0 vddb vddb qbit sky130_fd_sc_hd__dfxtp_1
-xqrun clk run 0 0 vddb vddb qrun sky130_fd_sc_hd__dfxtp_1
+* BIT and RUN loaded as the decimator's flip-flop inputs load them (1.68 fF in the kit's
+* typical liberty); a kit flip-flop here misrecorded bits in simulation
+xlbit bit 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
+xlrun run 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 
 * Time points every 2 ns from 8 to 48 ns after each CLK rise, where the comparator decides and
 * the choppers swap, trtol = 3 and a 2 ns step limit: with longer steps the simulator integrates
@@ -41,7 +42,7 @@ vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m
 + 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 500n 0) r=0
 rstep step 0 1g
 
-.save v(clk) v(qbit) v(run) v(fs) v(vrefs) v(vddb) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(clk) v(run) v(fs) v(vrefs) v(vddb) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.ckc) v(bit) v(xdut.ch1)
 .options klu trtol=3
 .tran 1n 134u 0 2n
@@ -67,8 +68,9 @@ let x1peak = 0
 let x2peak = 0
 let k = 0
 while k < 256
-  let tq = tstart + k*500n + 100n
-  meas tran q find v(qbit) at=$&tq
+  * BIT 2 ns before the clock edge at which the decimator takes it
+  let tq = tstart + k*500n - 2n
+  meas tran q find v(bit) at=$&tq
   let bits[k] = q/rail
   let applied[k] = vin
   let th = tstart + k*500n + 240n

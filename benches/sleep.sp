@@ -23,8 +23,9 @@ xclr clrs 0 0 vddb vddb clr sky130_fd_sc_hd__inv_1
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/chopmod.spice
 xdut vdd 0 vref inp inn clk en clr bit run chopmod
-xqbit clk bit 0 0 vddb vddb qbit sky130_fd_sc_hd__dfxtp_1
-xqrun clk run 0 0 vddb vddb qrun sky130_fd_sc_hd__dfxtp_1
+* BIT and RUN loaded as the decimator's flip-flop inputs load them
+xlbit bit 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
+xlrun run 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 
 .save i(vdd) v(run)
 .options klu
