@@ -33,13 +33,41 @@ if {$code != 0} {
     set status 1
 }
 
+# every configuration at once, so a short one fills the cores that the long runs of another leave idle
+file mkdir build/check
+set runs {}
 foreach config [lsort [glob -directory signoff *.toml]] {
     if {[string match *.limits.toml $config]} {
         continue
     }
+    set name [file rootname [file tail $config]]
+    set log [file join build check $name.log]
+    file delete -force $log $log.rc
+    exec sh -c {signoff run "$1" > "$2" 2>&1; echo $? > "$2.rc"} sh $config $log &
+    lappend runs $config $log
+}
+foreach {config log} $runs {
+    while {![file exists $log.rc]} {
+        after 10000
+    }
+}
+
+foreach {config log} $runs {
     puts "== signoff run $config"
-    lassign [stream signoff run $config] code last
-    if {$code != 0 || ![regexp {^SIGNOFF (PASS|OPEN)} $last]} {
+    set fd [open $log]
+    set text [read $fd]
+    close $fd
+    puts -nonewline $text
+    set fd [open $log.rc]
+    set code [string trim [read $fd]]
+    close $fd
+    set last ""
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            set last $line
+        }
+    }
+    if {$code ne "0" || ![regexp {^SIGNOFF (PASS|OPEN)} $last]} {
         puts "check: $config ends with '$last' (exit $code)"
         set status 1
     }
