@@ -218,3 +218,88 @@ bench at tt. Its findings follow.
      - convert's wrong_decisions at 0 in the five conversions at tt; its
        late_bit_changes, 0 in the previous check run, now count simulator
        flips of the SR latch at the phase-1 edge (pending); comp row.
+   * - L9
+     - The simulator flips latches at every corner: every latch is a kit
+       cell whose nodes hold 1 to 3 fC, beside RC delay lines that hold
+       gates in their high-gain region.
+     - serious
+     - Not mended. An inverter-chain clock generator and a comparator SR
+       latch of the project's own devices, with keepers that cannot cross
+       half the supply in a 10 ns step at ff_cold, were built and
+       measured but not landed: the generator's conversions cost about 20
+       CPU-minutes at tt and more than 50 at ff_cold, and the latch doubled
+       a conversion's time under the forced step control
+       (doc/failures.rst). The kit latches still flip.
+     - convert's wrong_decisions_typ, late_bit_changes_typ and
+       chopper_faults_typ rows; offset_chopper_faults.
+   * - L10
+     - A conversion costs 16 to 24 CPU-minutes and the check 100 to 110 of
+       CI's 120 minutes.
+     - serious
+     - Not mended. The inverter-chain clock generator did not lower the
+       cost: its 28 sequential stages take about twice the time points of
+       the RC lines.
+     - the check's time in the README.
+   * - L11
+     - The drawn first integrator is not judged where the specification
+       asks.
+     - serious
+     - Not mended; wake_up-extracted and ota1_gain-extracted stay on the
+       pending list, and the integ1 configuration still holds the ota1
+       bench.
+     - signoff/pending.
+   * - L12
+     - The bench recorded BIT through a kit flip-flop, which misrecorded
+       bits.
+     - serious
+     - convert, wake and sleep read BIT itself 2 ns before each CLK rise
+       and load BIT and RUN with a kit MIM capacitor of about 1.6 fF, the
+       decimator flip-flop's input (1.68 fF in the kit's typical liberty).
+     - track_typ and track rows.
+   * - L13
+     - OTA1 misses 60 dB at ff, 105 C, 1.62 V and at ss with low
+       resistors, 105 C, 1.62 V.
+     - serious
+     - Not mended; listed in the README's crossed-corner table.
+     - ota1 bench at benches/crossed.toml's corners, by hand.
+   * - D1
+     - 20 fF on a latch node does not make ngspice reject a flip.
+     - serious
+     - Keepers sized so that their current at ff_cold times a 10 ns step
+       stays below the node's capacitance times half the supply were
+       designed and measured (doc/failures.rst), not landed.
+     - late_bit_changes_typ row, when they land.
+   * - D2
+     - A bit-for-bit comparison with a 0.1 ns run compares coin tosses.
+     - serious
+     - Not built in this landing. A step check against the difference
+       equations was written and run on the inverter-chain generator
+       (doc/failures.rst); it lands with that generator.
+     - none yet.
+   * - D3
+     - The reference runs do not fit the check.
+     - serious
+     - Not built in this landing; the reference runs were started on the
+       inverter-chain generator and stopped unfinished.
+     - none yet.
+   * - D4
+     - A current-starved delay stalls in sleep.
+     - serious
+     - The landed clock generator has no starved stage, and the sleep
+       bench now also enters sleep 30 ns after a CLK rise, while the late
+       phase-1 line switches (0.82 uA at ff_hot, signoff sim). The
+       inverter-chain generator settled every node at a rail and drew
+       7.6 uA at ff_hot.
+     - sleep bench.
+   * - D5
+     - A Schmitt trigger behind a slow ramp is a latch of its own.
+     - serious
+     - No Schmitt trigger is used.
+     - clockgen bench.
+   * - D6
+     - Delays are shortest at ff_hot, not ff_cold, for a constant-gm
+       current.
+     - minor
+     - The landed RC delays carry no bias current; the inverter-chain
+       generator was fastest at ff_cold (gap 3.5 ns, skew 2.8 ns).
+     - clockgen bench at every corner.

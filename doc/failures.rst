@@ -376,3 +376,98 @@ Noise bench without an operating point at slow corners
   carries the noise row, which is judged at 105 C. A 10 GOhm shunt on every
   node (rshunt) lets both converge, and moves the figures at the other
   locked corners by less than 0.001 uV.
+
+BIT recorded through the bench's kit flip-flop
+  The convert bench took each bit from a kit capture flip-flop on BIT, as
+  the decimator would. In the previous check run at tt and +0.35 FS its
+  record differed from BIT itself, 2 ns before the capturing CLK rise, in
+  3 of 256 cycles, with BIT steady, and one such record near the centre of
+  the sinc2 window moves the average by about 1.4 %FS; at ff_hot it did so
+  in 8 to 23 cycles. The kit cell's latch nodes hold a few fC, and the
+  solver flips them as it flipped the chopper flip-flop. The convert, wake
+  and sleep benches now read BIT itself 2 ns before each CLK rise and load
+  BIT and RUN with a 0.75 x 0.75 um MIM capacitor (about 1.6 fF), the input
+  of the decimator's flip-flop (1.68 fF in the kit's typical liberty).
+
+SR latch of the comparator flipped by the simulator (open)
+  The comparator's NAND SR latch is two kit cells. Its nodes hold about
+  2 fC, and in whole conversions BIT changed outside the decision window
+  0 to 11 times at tt, each change about 13 ns after CLK with ckc low and
+  crossing in one step. A latch of the project's own devices was built and
+  not landed: two storage nodes on 8 x 8 um MIM capacitors (115 fF at
+  ff_cold), cross-coupled keepers of W = 0.42 and L = 18 (5.9 uA at
+  ff_cold, 59 fC in a 10 ns step against 114 fC to cross half the supply),
+  and set and reset devices driven by SETN and RESETN that overpower the
+  keepers more than a hundred times. L = 20 keepers did not converge at ss
+  with the drain near 0 V. The comp bench gave 1.08, 2.19, 1.66, 0.72 and
+  0.75 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff sim, with the
+  pmos cut-off below). Under the convert bench's forced step control
+  (2 ns limit, trtol = 3, breakpoints around the decision), though, the
+  conversions of a check run with this latch had each taken 32 CPU-minutes
+  at tt and ss_cold and were still running when the run was stopped, about
+  twice the 17 of the kit latch, which would have taken the check past
+  CI's 120 minutes.
+
+StrongARM flipped after its decision
+  Cut convert runs of the inverter-chain clock generator below (40 and
+  20 us at tt, the trapezoidal rule, chgtol = 1e-13) made 14 wrong decisions
+  in 74, at |x2| up to 180 mV. The saved nodes show the StrongARM deciding
+  correctly within 0.8 ns, then, 1.4 ns later with ckc steady, LN and LP
+  exchanging places within one step of 0.6 ns, after which the SR latch was
+  written the other way; LN and LP rang from step to step around their
+  rails before it. A pmos between VDD and the cross-coupled pmos pair,
+  turned off by NAND(SETN, RESETN) once either side has fired, leaves the
+  winning side nothing to pull it back up while CK stays high. With the
+  trapezoidal rule it still flipped twice in 34 decisions, through the
+  supply node of that pair; with method = gear it did not flip in 34
+  decisions at tt, ss_cold and ff_cold (20 us cut runs at default
+  tolerances). It went with the latch above and is not landed.
+
+Inverter-chain clock generator too costly to simulate (not landed)
+  A clock generator with inverter-chain delays was built and run, and is not in
+  this landing. It had 274 transistors of the project's own in ten xschem
+  leaf cells (inverter, delay stage, driver, nand2, nand3, nor2, aoi21,
+  aoi22, flip-flop, latch) under a SPICE top: a 28-stage chain of delay
+  inverters (0.42/1.2 nmos, 1.8/1.2 pmos) with taps for the phases, and
+  flip-flops and latches holding each storage node on 72 fF against two
+  0.42/16 nmos in series and a 0.42/8 pmos (3.5 uA at ff_cold, 35 fC in a
+  10 ns step against 64 fC). Its clockgen bench met the gap (3.5 ns at
+  ff_cold), the skew (2.8 ns at ff_cold), a slowest gate-input edge of
+  1.74 ns at ss_cold and 1.78 ns at ss_hot, no node stopped between the
+  rails, and 20 chopper swaps in 20 cycles at every corner (signoff sim).
+  Its sleep current at ff_hot was 7.6 uA for the whole modulator, against
+  0.82 uA with the kit cells, because the kit's cells use high-threshold
+  pmos. It failed on cost:
+
+  * The chain sets the time step. Its 28 stages switch one after the other
+    over about 30 ns after each clock edge, and a cycle took 260 to 290
+    accepted points against about 145 for the RC-line generator. A
+    conversion at tt took about 20 CPU-minutes with ngspice's own step
+    control and a 10 ns limit, against a budget of 8.
+  * At ff_cold every run needed about twice the Newton iterations per point
+    (a 5 us clockgen run: 26,787 against 12,223 at tt). Shorter delay
+    devices (L = 0.5) brought it down to 15,435, so the long-channel pmos of
+    the delay stage at ff and -40 C is most of it; gmin, rshunt and vntol
+    changed nothing. A 40 us cut conversion at ff_cold took 21 CPU-minutes,
+    so a whole one would pass the bench's 50-minute limit.
+  * reltol = 2e-3 with chgtol = 1e-13 halved the points, but the
+    StrongARM then decided wrongly in whole steps across its evaluation (34
+    wrong decisions in a conversion at tt); with chgtol = 1e-13 alone and
+    gear, 0 wrong in 34 decisions at tt and ss_cold once a 0.2 to 0.58 pF
+    load slowed ckc, but 2 at ff_cold, and the wake bench's common modes
+    then still moved 1 to 2.6 mV in its last microsecond, so 6 of 8 wake
+    cases failed.
+
+  The check would have needed about 1,000 CPU-minutes, past CI's 120 minutes
+  on 8 cores. The first clock generator stays, and so do its latch flips in
+  the chopper flip-flop and the forced step control.
+
+Integrator steps read through the trapezoidal rule's ringing
+  In the same cut runs a fit of every x1 and x2 step to the loop's
+  difference equations gave g1 = 0.1996 and g2 = 0.502, but with the
+  trapezoidal rule at default tolerances the held outputs rang from point to
+  point by about 0.6 mV, and 39 x1 and 36 x2 steps of 255 missed the fit by
+  more than 1% of a DAC step (2.1% at worst). At reltol = 1e-4 none did
+  (0.78% at worst) at 3.5 times the time, and with gear the held x1 stayed
+  within 1 uV. A step check at 1% of a DAC step therefore needs gear or a
+  tight reltol.

@@ -11,20 +11,12 @@ fully differential folded-cascode OTAs, a StrongARM comparator with an SR
 latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
 and overload clearing.
 
-The whole modulator is simulated in transistors. At the typical corner the
-sinc2 average of 256 bits tracked all five DC inputs within 0.022% of full
-scale on the schematic before the clock generator's last change; after it,
-four inputs track within 0.036% but +0.35 FS misses the specification's 1%
-at 1.46%. That miss was traced to the testbench: its kit capture flip-flop
-recorded one bit that the loop had not applied (doc/failures.rst has the
-cause, and the mend is not landed yet). No comparator decision goes against the
-sign of x2. In this landing's check run ss_cold and ss_hot tracked within
-0.099%, while ff_cold missed the specification's 1% at one input (1.36% at
-+0.35 FS) and ff_hot at four (up to 9.54% at +0.35 FS, schematic); at
-ff_cold the simulator still flips the kit cells' latches (doc/failures.rst). The first integrator is drawn in Magic, clean in
-DRC and matched in LVS; the benches that hold it run on its extraction by
-hand, and the check still simulates its schematic for lack of time. The sinc3 decimator and the real-number model are not built yet.
-signoff/pending lists every part and figure still open.
+The whole modulator is simulated in transistors, and the benches read BIT
+itself where the decimator's flip-flop would sample it. CHECKRUN_SUMMARY The first integrator is drawn in Magic, clean in DRC and
+matched in LVS; the benches that hold it run on its extraction by hand, and
+the check still simulates its schematic for lack of time. The sinc3
+decimator and the real-number model are not built yet. signoff/pending lists
+every part and figure still open.
 
 ## Block diagram
 
@@ -77,21 +69,23 @@ The figures below come from the schematic (transistors with kit models and
 junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
-the drawn first integrator in place of its schematic. "Check run" is `make
-check` through .ci/run on a clean clone of the previous landing, on 8 cores;
-"signoff sim" marks single-bench runs made for this landing after the change
-that they measure. Noise is an estimate from .noise.
+the drawn first integrator in place of its schematic. "This landing's check
+run" is .ci/run on a clean clone of this landing's first commit, whose
+conversions are those of the landed design (the later commits change the
+sleep bench, the check script and documents); "check run" alone is that of
+the previous landing, on 8 cores; "signoff sim" marks single-bench runs made
+after the change that they measure. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.032; missed at ff_cold, 1.36 at +0.35 FS, and ff_hot, 9.54 at +0.35 FS) | 0.005 to 1.46 %FS, missed at +0.35 FS | 1 %FS | convert, this landing's check run, schematic |
-| wrong decisions and BIT changes outside the decision window, per conversion (0 and up to 54 at ff_cold) | 0, and 0 to 11, missed | 0, own rows at tt | convert, this landing's check run, schematic |
-| chopper faults per conversion (up to 62 at ff_hot, missed) | 1 to 6, missed | 0, own row at tt | convert, this landing's check run, schematic |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (TRACK_OTHER) | 0.007 to 0.056 %FS | 1 %FS | convert, this landing's check run, schematic |
+| wrong decisions and BIT changes outside the decision window, per conversion at tt | 0, and 0 to 2, missed | 0, own rows at tt | convert, this landing's check run, schematic |
+| chopper faults per conversion at tt (up to 62 at ff_hot in the previous check run) | 0 to 4, missed | 0, own row at tt | convert, this landing's check run, schematic |
 | active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
 | OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
 | wake-up, worst of eight cases, with settled final values (3.24 us at ss_hot) | 2.87 us | 5 us | wake, signoff sim at each corner |
-| sleep current, EN low, CLK running (0.82 uA at ff_hot, signoff sim of this landing) | 0.003 uA | 10 uA | sleep, check run |
+| sleep current, EN low, CLK running, worse of sleep from phase 2 and from 30 ns after a CLK rise (0.82 uA at ff_hot) | 0.062 uA | 10 uA | sleep, signoff sim at tt and ff_hot |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
 | phase margin, OTA1 differential loop (65.1 deg at ss_cold on the schematic, at least 89.96 extracted) | at least 89.96 deg | 60 deg | loop, signoff sim at each corner |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, signoff sim at each corner |
@@ -116,18 +110,12 @@ that reaches both sides alike through the bias lines cancels.
 The loop figures at every corner come from the schematic with the lvt CMFB
 switches, and those marked extracted from a run at ss_cold with the drawn
 first integrator. The OTA1 gain at tt comes from the integ1 configuration,
-whose bench is the same. The tracking figures in the table are those of the
-previous check run, on the earlier OTA1 and CMFB. A check run of this
-landing's design on the extracted first integrator (.ci/run on a clean clone
-of the commit before the check went back to the schematic) was stopped after
-its first 13 conversions, 48 minutes in, because it was on course to pass the
-120-minute limit. Those conversions tracked within 0.15 to 0.92 %FS at tt
-and 0.05 to 0.22 %FS at ss_cold (-0.7 to 0 FS), with no wrong decision, 0 to
-4 chopper faults, 0 to 5 BIT changes outside the decision window at tt (none
-at ss_cold) and 418.6 uA at tt. On the schematic of this design, the five
-conversions at tt tracked within 0.022 %FS with 415.7 uA (signoff sim, before
-the phase-1 change of the clock generator), and ff_hot on the extraction
-1.69 %FS at +0.7 FS (signoff sim).
+whose bench is the same. The convert, wake and sleep benches take BIT itself
+2 ns before each CLK rise and load BIT and RUN with a kit MIM capacitor of
+about 1.6 fF, the input of the decimator's flip-flop. Until the previous
+landing they recorded BIT through a kit flip-flop, which the simulator
+flipped: its record differed from BIT in 3 of 256 cycles at tt and +0.35 FS,
+enough for a 1.46 %FS miss (doc/failures.rst).
 
 Every whole-modulator run is checked against what the circuit must never do.
 scripts/decisions.tcl compares each decision with the sign of x2 taken 1 ns
@@ -142,20 +130,26 @@ and keeps the step, because the few fC that moved lie under its truncation
 floor (doc/failures.rst). A single flip moves a sinc2 average by at most
 about 0.05 %FS, but shifts an offset sample by up to 3 mV.
 
-The check run of this landing (.ci/run on a clean clone of its
+A second clock generator, with inverter-chain delays
+and latches of the project's own devices whose keepers cannot cross half the
+supply in a 10 ns step, was built and measured for this landing and is not in
+it. Its clockgen bench met every row at every corner, with a slowest
+gate-input edge of 1.74 ns at ss_cold (signoff sim), but its 28 sequential
+delay stages set the time step: a conversion took about 20 CPU-minutes at tt
+with ngspice's own step control, and about 70 at ff_cold (from a 40 us cut run), where the
+long-channel delay devices double the Newton iterations. With it the check
+would have needed about 1,000 CPU-minutes, past CI's 120 minutes on 8 cores.
+A comparator SR latch of the project's own devices met the comparator row at
+every corner (2.19 ns at ss_cold) but doubled a conversion's time under the
+forced step control, and was taken out again. doc/failures.rst has both.
+
+CHECKTIME_PARAGRAPH
+
+The check run of the previous landing (.ci/run on a clean clone of its
 noise-bench commit, 8 cores) took 109.7 minutes, with two helper simulations
 beside it for most of its first hour, and ended SIGNOFF OPEN for both
-configurations. The check run of the landing before (.ci/run on a clean
-clone, 8 cores) took 79.1 minutes and 598 CPU-minutes, and ended SIGNOFF OPEN for both
-configurations. Its longest benches, as wall time of each run with eight side
-by side: the 25 conversions 442 minutes (17 at tt, 16 at ss_cold and 24 at
-ff_cold for 0 FS), the 30 offset samples 52, the wake bench 39 (five
-corners), the clock generator bench 20, and the integ1 configuration about 8
-minutes of the run's wall time. This landing's check run on the extraction
-took 33 minutes for the first eight conversions (tt and three at ss_cold),
-with up to four helper simulations running beside it; the whole-modulator
-runs on the schematic of this design take 16 to 24 CPU-minutes each.
-build/signoff/chopmod/spec/values.csv holds every figure at every corner.
+configurations. build/signoff/chopmod/spec/values.csv holds every figure at
+every corner.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
