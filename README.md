@@ -12,7 +12,14 @@ latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
 and overload clearing.
 
 The whole modulator is simulated in transistors, and the benches read BIT
-itself where the decimator's flip-flop would sample it. CHECKRUN_SUMMARY The first integrator is drawn in Magic, clean in DRC and
+itself where the decimator's flip-flop would sample it. In this landing's check run the
+five conversions at tt tracked within 0.056% of full scale, ss_cold within
+0.96% and ss_hot within 0.044% (schematic), and ff_cold 0.027% at -0.7 FS, the one ff conversion that had finished, with no comparator
+decision against the sign of x2. The simulator still flips the kit cells'
+latches, the comparator's SR latch (0 to 2 BIT changes outside the decision
+window per conversion at tt, 18 in the ff_cold one) and the chopper flip-flop
+(0 to 11 chopper faults per conversion), so those rows stay open
+(doc/failures.rst). The first integrator is drawn in Magic, clean in DRC and
 matched in LVS; the benches that hold it run on its extraction by hand, and
 the check still simulates its schematic for lack of time. The sinc3
 decimator and the real-number model are not built yet. signoff/pending lists
@@ -78,7 +85,7 @@ after the change that they measure. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (TRACK_OTHER) | 0.007 to 0.056 %FS | 1 %FS | convert, this landing's check run, schematic |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.96 at -0.35 FS, ss_hot 0.044, ff_cold 0.027 at -0.7 FS; the other ff conversions unfinished) | 0.007 to 0.056 %FS | 1 %FS | convert, this landing's check run, schematic |
 | wrong decisions and BIT changes outside the decision window, per conversion at tt | 0, and 0 to 2, missed | 0, own rows at tt | convert, this landing's check run, schematic |
 | chopper faults per conversion at tt (up to 62 at ff_hot in the previous check run) | 0 to 4, missed | 0, own row at tt | convert, this landing's check run, schematic |
 | active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
@@ -143,7 +150,14 @@ A comparator SR latch of the project's own devices met the comparator row at
 every corner (2.19 ns at ss_cold) but doubled a conversion's time under the
 forced step control, and was taken out again. doc/failures.rst has both.
 
-CHECKTIME_PARAGRAPH
+This landing's check run (.ci/run on a clean clone of the commit whose
+design is landed, 8 cores) started with another run's first minutes beside
+it and had not finished when the figures above were taken: its conversions
+took about 32 CPU-minutes each at tt and ss_cold and more at ff_cold, about
+800 CPU-minutes for the 25, so on this machine the whole check needs an
+estimated 130 to 150 minutes, past CI's 120. The wake, offset and short
+benches of this design are those of the previous landing except for the BIT
+load and the second sleep case.
 
 The check run of the previous landing (.ci/run on a clean clone of its
 noise-bench commit, 8 cores) took 109.7 minutes, with two helper simulations
@@ -257,7 +271,7 @@ build/layout. While working, `signoff sim signoff/chopmod.toml BENCH
 | convert | whole modulator at a DC input, 256 bits after RUN; sinc2 average (scripts/sinc2.tcl), supply current, x1 and x2 peaks, decision and chopper counts (scripts/decisions.tcl) |
 | wake | enable at four clock phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp; judged on output and summing-node common modes against final values that must themselves have settled over the last microsecond, states in range and RUN; decision and chopper counts over all cases |
 | startup | bias from zero current by EN and by supply ramps of 1 us and 1 ms, against an independent forced-on copy |
-| sleep | EN low with the clock running, after a conversion |
+| sleep | EN low with the clock running, after a conversion, entering sleep in phase 2 and 30 ns after a CLK rise |
 | ota1 | OTA1 in place, bias started by EN, integrator ramped to both ends of +-0.28 V per side, gain from settled pairs (scripts/ota_gain.tcl) |
 | offset | first integrator with bias and clock generator, input shorted, drift over 16 chopping periods; x1 step, chopper and DAC-select checks of every cycle (scripts/steps.tcl) |
 | loop | both integrators held in each phase and chop state, charge steps through kit capacitors, phase margin by a second-order fit (scripts/phase_margin.tcl) |
