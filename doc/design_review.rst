@@ -227,8 +227,8 @@ bench at tt. Its findings follow.
        latch of the project's own devices, with keepers that cannot cross
        half the supply in a 10 ns step at ff_cold, were built and
        measured but not landed: the generator's conversions cost about 20
-       CPU-minutes at tt and more than 50 at ff_cold, and the latch doubled
-       a conversion's time under the forced step control
+       CPU-minutes at tt and more than 50 at ff_cold, and the latch was
+       taken out on a cost reading that the kit latch later matched
        (doc/failures.rst). The kit latches still flip.
      - convert's wrong_decisions_typ, late_bit_changes_typ and
        chopper_faults_typ rows; offset_chopper_faults.

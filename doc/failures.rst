@@ -402,11 +402,14 @@ SR latch of the comparator flipped by the simulator (open)
   with the drain near 0 V. The comp bench gave 1.08, 2.19, 1.66, 0.72 and
   0.75 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff sim, with the
   pmos cut-off below). Under the convert bench's forced step control
-  (2 ns limit, trtol = 3, breakpoints around the decision), though, the
+  (2 ns limit, trtol = 3, breakpoints around the decision), the
   conversions of a check run with this latch had each taken 32 CPU-minutes
-  at tt and ss_cold and were still running when the run was stopped, about
-  twice the 17 of the kit latch, which would have taken the check past
-  CI's 120 minutes.
+  at tt and ss_cold and were still running, against the 16 to 24 recorded
+  for the kit latch in earlier sessions, so the latch was taken out and the
+  run stopped. The next check run, with the kit latch, took as long on this
+  machine (about 32 CPU-minutes at tt), and a 12 us cut conversion cost the
+  same with and without the bench's change. The latch's cost was therefore
+  not shown, and it waits to be landed with a check run of its own.
 
 StrongARM flipped after its decision
   Cut convert runs of the inverter-chain clock generator below (40 and

@@ -147,8 +147,10 @@ with ngspice's own step control, and about 70 at ff_cold (from a 40 us cut run),
 long-channel delay devices double the Newton iterations. With it the check
 would have needed about 1,000 CPU-minutes, past CI's 120 minutes on 8 cores.
 A comparator SR latch of the project's own devices met the comparator row at
-every corner (2.19 ns at ss_cold) but doubled a conversion's time under the
-forced step control, and was taken out again. doc/failures.rst has both.
+every corner (2.19 ns at ss_cold). It was taken out again because a check run
+with it showed 32 CPU-minutes a conversion, which looked like twice the
+previous cost; the kit latch then took as long on this machine, so that was
+not the latch's doing, and it waits to be landed. doc/failures.rst has both.
 
 This landing's check run (.ci/run on a clean clone of the commit whose
 design is landed, 8 cores) started with another run's first minutes beside
