@@ -15,7 +15,8 @@ The whole modulator is simulated in transistors, and the benches read BIT
 itself where the decimator's flip-flop would sample it. In this landing's check run the
 five conversions at tt tracked within 0.056% of full scale, ss_cold within
 0.96% and ss_hot within 0.044% (schematic), ff_cold 0.027% at -0.7 FS and
-ff_hot 0.34 to 1.66% at the three inputs that had finished, with no
+ff_hot 0.34 to 1.66% at the three inputs that had finished (the other four
+ff_cold conversions ran past the bench's 50-minute limit), with no
 comparator decision against the sign of x2. At ff_hot and -0.7 FS the
 conversion misses the specification's 1%, with 68 chopper faults. The simulator still flips the kit cells'
 latches, the comparator's SR latch (0 to 2 BIT changes outside the decision
@@ -87,7 +88,7 @@ after the change that they measure. Noise is an estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.96 at -0.35 FS, ss_hot 0.044, ff_cold 0.027 at -0.7 FS; missed at ff_hot, 1.66 at -0.7 FS; six ff conversions unfinished) | 0.007 to 0.056 %FS | 1 %FS | convert, this landing's check run, schematic |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.96 at -0.35 FS, ss_hot 0.044, ff_cold 0.027 at -0.7 FS; missed at ff_hot, 1.66 at -0.7 FS; four ff_cold conversions stopped at the 50-minute limit, two at ff_hot unfinished) | 0.007 to 0.056 %FS | 1 %FS | convert, this landing's check run, schematic |
 | wrong decisions and BIT changes outside the decision window, per conversion at tt | 0, and 0 to 2, missed | 0, own rows at tt | convert, this landing's check run, schematic |
 | chopper faults per conversion at tt (up to 62 at ff_hot in the previous check run) | 0 to 4, missed | 0, own row at tt | convert, this landing's check run, schematic |
 | active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
