@@ -80,9 +80,9 @@ junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "This landing's check
-run" is .ci/run on a clean clone of this landing's first commit, whose
-conversions are those of the landed design (the later commits change the
-sleep bench, the check script and documents); "check run" alone is that of
+run" is .ci/run on a clean clone of the commit that put the kit SR latch
+back, whose benches and design are those landed (the later commits change
+only the check script and documents), stopped unfinished at the session's end; "check run" alone is that of
 the previous landing, on 8 cores; "signoff sim" marks single-bench runs made
 after the change that they measure. Noise is an estimate from .noise.
 
