@@ -35,17 +35,18 @@ xlbit bit 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 xlrun run 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 
 * Time points every 2 ns from 8 to 48 ns after each CLK rise, where the comparator decides and
-* the choppers swap, trtol = 3 and a 2 ns step limit: with longer steps the simulator integrates
-* the StrongARM's evaluation wrongly, or flips the SR latch or the chopper flip-flop with no
-* device driving them. The source only sets breakpoints and loads nothing.
+* the choppers swap; elsewhere ngspice's own step control with a 20 ns limit. Without these
+* breakpoints the simulator integrates the StrongARM's evaluation wrongly (11 wrong decisions in
+* 54 at tt, cut run); trtol = 3 and a 2 ns limit everywhere, the old setting, cost twice the
+* Newton iterations for the same counts. The source only sets breakpoints and loads nothing.
 vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
 + 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 500n 0) r=0
 rstep step 0 1g
 
 .save v(clk) v(run) v(fs) v(vrefs) v(vddb) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.ckc) v(bit) v(xdut.ch1)
-.options klu trtol=3
-.tran 1n 134u 0 2n
+.options klu
+.tran 1n 134u 0 20n
 
 .control
 run

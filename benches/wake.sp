@@ -49,8 +49,8 @@ rstep step 0 1g
 
 .save v(run) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.ckc) v(bit) v(xdut.ch1)
-.options klu trtol=3
-.tran 1n 9.7u 0 2n
+.options klu
+.tran 1n 9.7u 0 20n
 
 .control
 * cases: four enable phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp
