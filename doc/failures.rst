@@ -474,3 +474,36 @@ Integrator steps read through the trapezoidal rule's ringing
   (0.78% at worst) at 3.5 times the time, and with gear the held x1 stayed
   within 1 uV. A step check at 1% of a DAC step therefore needs gear or a
   tight reltol.
+
+Check past CI's 120 minutes under the forced step control
+  The previous landing's check did not finish inside CI's 120 minutes on
+  this machine: its conversions took about 32 CPU-minutes at tt and ss_cold
+  and up to 50 at ff_cold, where four reached the bench's limit. Most of the
+  time points did not serve the decision. In a cut convert run (30 us at tt
+  and +0.35 FS, 54 decisions) the 2 ns limit alone set 4,000 of every 9,500
+  points, in the quiet 400 ns of each cycle. Cut runs of the same deck (the
+  first 30 us, 54 decisions at tt and 55 at ff_cold, run side by side on
+  this machine; Newton iterations as the measure of cost, since the CPU
+  seconds moved with the load), with wrong decisions, BIT changes outside
+  the window and chopper faults:
+
+  ====================================================  ==========  ==========  ==========
+  step control                                           iterations  tt          ff_cold
+  ====================================================  ==========  ==========  ==========
+  breakpoints 8 to 48 ns, trtol = 3, 2 ns limit (old)    133,144     0, 0, 2     0, 7, 6
+  ngspice's own, 1 ns limit                              123,459     11, 0, 2    8, 0, 9
+  ngspice's own, 10 ns limit                             58,505      4, 15, 1    10, 8, 5
+  ngspice's own, 10 ns limit, xmu = 0.3                  60,020      6, 1, 3     8, 10, 7
+  ngspice's own, 10 ns limit, gear                       110,102     3, 56, 11   not run
+  breakpoints 8 to 48 ns, 10 ns limit                    71,166      0, 0, 0     2, 1, 2
+  breakpoints 8 to 48 ns, 20 ns limit (landed)           68,131      0, 0, 1     3, 1, 2
+  ====================================================  ==========  ==========  ==========
+
+  (iterations at tt; ff_cold took 182,851 with the old setting and 133,448
+  with the landed one.) Without the breakpoints the StrongARM's evaluation
+  is integrated wrongly and the kit latches flip more often; with them, the
+  rest of the cycle needs no 2 ns limit. The landed setting halves the cost
+  at tt and takes a quarter off at ff_cold, with the same kinds of faults
+  as before, so the rows that count them stay pending. It is a stopgap: the
+  clock generator and latches of the second revision, which cannot flip, are
+  the cure.

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# netlist every leaf schematic under xschem/ into build/xschem/CELL.spice
+# netlist every leaf schematic under xschem/ into build/xschem/CELL.spice; a cell that places
+# one of the project's own symbols (flop.sym) carries that cell's subcircuit in its netlist
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build xschem]
@@ -27,7 +28,7 @@ foreach sch [lsort [glob -directory [file join $root xschem] *.sch]] {
     file delete -force $netlist
     set status [catch {
         exec xschem -n -s -q -x --rcfile $rcfile \
-            --tcl {set undo_type memory; set top_is_subckt 1} \
+            --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file join $root xschem]" \
             -o $out $sch 2>@1
     } log]
     if {$status || ![file exists $netlist]} {

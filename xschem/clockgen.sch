@@ -206,11 +206,16 @@ C {devices/lab_pin.sym} 3060 570 0 0 {name=l119 sig_type=std_logic lab=ck2d}
 C {devices/lab_pin.sym} 3060 610 0 0 {name=l120 sig_type=std_logic lab=BIT}
 C {devices/lab_pin.sym} 3140 550 0 1 {name=l121 sig_type=std_logic lab=db}
 T {chopper: toggles on late; break-before-make through the RC copies f1, f2} 3600 -340 0 0 0.3 0.3 {}
-C {sky130_stdcells/dfrtp_1.sym} 3700 -250 0 0 {name=x_chq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3610 -270 0 0 {name=l122 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 3610 -250 0 0 {name=l123 sig_type=std_logic lab=ch2}
-C {devices/lab_pin.sym} 3610 -230 0 0 {name=l124 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 3790 -270 0 1 {name=l125 sig_type=std_logic lab=cq}
+C {flop.sym} 3700 -250 0 0 {name=x_chq}
+C {devices/lab_pin.sym} 3670 -290 0 0 {name=l122 sig_type=std_logic lab=ch2}
+C {devices/lab_pin.sym} 3670 -270 0 0 {name=l123 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 3670 -250 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3670 -230 0 0 {name=l125 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3670 -210 0 0 {name=l125a sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3730 -290 0 1 {name=l125b sig_type=std_logic lab=cq}
+C {devices/lab_pin.sym} 3730 -270 0 1 {name=l125c sig_type=std_logic lab=cqs}
+C {devices/lab_pin.sym} 3730 -250 0 1 {name=l125d sig_type=std_logic lab=VDD}
+T {flip-flop of own devices whose keepers cannot cross half the supply within one 10 ns step (flop.sch); the kit flip-flop here was flipped by the simulator} 3600 -420 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3700 -140 0 0 {name=x_chqb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3660 -140 0 0 {name=l126 sig_type=std_logic lab=cq}
 C {devices/lab_pin.sym} 3740 -140 0 1 {name=l127 sig_type=std_logic lab=cqb}
