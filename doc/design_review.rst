@@ -223,22 +223,28 @@ bench at tt. Its findings follow.
        cell whose nodes hold 1 to 3 fC, beside RC delay lines that hold
        gates in their high-gain region.
      - serious
-     - Not mended. An inverter-chain clock generator and a comparator SR
-       latch of the project's own devices, with keepers that cannot cross
-       half the supply in a 10 ns step at ff_cold, were built and
-       measured but not landed: the generator's conversions cost about 20
-       CPU-minutes at tt and more than 50 at ff_cold, and the latch was
-       taken out on a cost reading that the kit latch later matched
-       (doc/failures.rst). The kit latches still flip.
+     - Partly mended. The chopper flip-flop (xschem/flop.sch) and the
+       comparator's SR latch are of own devices, with a MIM capacitor on
+       each storage node and long-channel keepers that cannot carry it
+       across half the supply within one 10 ns step at ff_cold. In the
+       check run of this landing no conversion at any corner made a wrong
+       decision or a BIT change outside the window, and the only chopper
+       fault was a cycle at tt whose comparator clock did not rise. The
+       reset counter and the RUN and run2 latches are still kit cells, and
+       the RC delay lines stay.
      - convert's wrong_decisions_typ, late_bit_changes_typ and
        chopper_faults_typ rows; offset_chopper_faults.
    * - L10
      - A conversion costs 16 to 24 CPU-minutes and the check 100 to 110 of
        CI's 120 minutes.
      - serious
-     - Not mended. The inverter-chain clock generator did not lower the
-       cost: its 28 sequential stages take about twice the time points of
-       the RC lines.
+     - Partly mended. The whole-modulator benches keep trtol = 3 and
+       breakpoints every 2 ns from 8 to 72 ns after each CLK rise, but
+       limit the step to 10 ns elsewhere (2 ns before) and turn bypass on:
+       a conversion took about 22 to 26 CPU-minutes at tt, ss_hot and
+       ss_cold and about 33 at ff_cold in this landing's check run, against
+       32 and up to 50 before. The budget of 8 is not met; the inverter-chain
+       generator did not lower the cost either (doc/failures.rst).
      - the check's time in the README.
    * - L11
      - The drawn first integrator is not judged where the specification
@@ -266,9 +272,12 @@ bench at tt. Its findings follow.
      - 20 fF on a latch node does not make ngspice reject a flip.
      - serious
      - Keepers sized so that their current at ff_cold times a 10 ns step
-       stays below the node's capacitance times half the supply were
-       designed and measured (doc/failures.rst), not landed.
-     - late_bit_changes_typ row, when they land.
+       stays below the node's capacitance times half the supply, with the
+       benches' step limit at 10 ns: the chopper flip-flop and the
+       comparator's SR latch (numbers beside the devices in flop.sch and
+       comparator.sch). The kit latches of the reset counter, RUN and run2
+       are not yet replaced.
+     - late_bit_changes_typ and chopper_faults_typ rows.
    * - D2
      - A bit-for-bit comparison with a 0.1 ns run compares coin tosses.
      - serious

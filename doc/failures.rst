@@ -203,10 +203,17 @@ Chopper flip-flop flipped by the simulator
     tracking at 0 and -0.35 FS, since the longer phase gaps (12 ns at tt,
     23 ns at ss_cold) moved the decision and the DAC select.
 
-  None of these landed; the kit flip-flop stays, and the chopper-fault row
-  at tt stays open. What remains to try is a clock generator whose latched
-  nodes hold more charge than the truncation floor, or one whose delay
-  elements switch with no slow ramp inside the simulator's step.
+  None of these landed at the time. Mended since: the chopper flip-flop is
+  now of the project's own devices (xschem/flop.sch), a master-slave pair of
+  transmission gates whose storage nodes each hold a 6 x 6 um MIM capacitor
+  (72 fF, 65 fF at ff_cold) against keepers of two 0.42/16 nmos in series
+  and a 0.42/8 pmos: 3.5 uA at ff_cold, 35 fC in a 10 ns step against the
+  64 fC that would take a node across half the supply, so no step within
+  the benches' 10 ns limit can hold the other state as a solution. The
+  clockgen bench gives 20 swaps in 20 cycles at every corner (signoff sim),
+  and the check run of this landing counted no chopper fault in any
+  conversion except one cycle at tt and -0.7 FS whose comparator clock did
+  not rise at all (see the pending list).
 
 Kit flip-flops missing clock edges in simulation
   In the clock generator bench at ff_cold, with a 1 ns step limit, the kit
@@ -389,7 +396,7 @@ BIT recorded through the bench's kit flip-flop
   BIT and RUN with a 0.75 x 0.75 um MIM capacitor (about 1.6 fF), the input
   of the decimator's flip-flop (1.68 fF in the kit's typical liberty).
 
-SR latch of the comparator flipped by the simulator (open)
+SR latch of the comparator flipped by the simulator
   The comparator's NAND SR latch is two kit cells. Its nodes hold about
   2 fC, and in whole conversions BIT changed outside the decision window
   0 to 11 times at tt, each change about 13 ns after CLK with ckc low and
@@ -409,7 +416,11 @@ SR latch of the comparator flipped by the simulator (open)
   run stopped. The next check run, with the kit latch, took as long on this
   machine (about 32 CPU-minutes at tt), and a 12 us cut conversion cost the
   same with and without the bench's change. The latch's cost was therefore
-  not shown, and it waits to be landed with a check run of its own.
+  not shown, and it waited to be landed with a check run of its own. It is
+  landed now, with the pmos cut-off below: the comp bench gives 1.078,
+  2.193, 1.661, 0.723 and 0.749 ns at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot (signoff sim), and the check run of this landing counted no BIT
+  change outside the decision window in any conversion.
 
 StrongARM flipped after its decision
   Cut convert runs of the inverter-chain clock generator below (40 and
@@ -424,7 +435,7 @@ StrongARM flipped after its decision
   trapezoidal rule it still flipped twice in 34 decisions, through the
   supply node of that pair; with method = gear it did not flip in 34
   decisions at tt, ss_cold and ff_cold (20 us cut runs at default
-  tolerances). It went with the latch above and is not landed.
+  tolerances). It went with the latch above, and is landed with it.
 
 Inverter-chain clock generator too costly to simulate (not landed)
   A clock generator with inverter-chain delays was built and run, and is not in
@@ -478,14 +489,14 @@ Integrator steps read through the trapezoidal rule's ringing
 Check past CI's 120 minutes under the forced step control
   The previous landing's check did not finish inside CI's 120 minutes on
   this machine: its conversions took about 32 CPU-minutes at tt and ss_cold
-  and up to 50 at ff_cold, where four reached the bench's limit. Most of the
-  time points did not serve the decision. In a cut convert run (30 us at tt
-  and +0.35 FS, 54 decisions) the 2 ns limit alone set 4,000 of every 9,500
-  points, in the quiet 400 ns of each cycle. Cut runs of the same deck (the
-  first 30 us, 54 decisions at tt and 55 at ff_cold, run side by side on
-  this machine; Newton iterations as the measure of cost, since the CPU
-  seconds moved with the load), with wrong decisions, BIT changes outside
-  the window and chopper faults:
+  and up to 50 at ff_cold, where four reached the bench's limit. Many of
+  the time points did not serve the decision. In a cut convert run (30 us
+  at tt and +0.35 FS) the 2 ns limit alone set 4,000 of every 9,500 points,
+  in the quiet 400 ns of each cycle. Cut runs of the same deck (the first
+  30 us, 54 decisions at tt and 55 at ff_cold, run side by side on this
+  machine; Newton iterations as the measure of cost, since the CPU seconds
+  moved with the load), with wrong decisions, BIT changes outside the
+  window and chopper faults, all on the kit latches:
 
   ====================================================  ==========  ==========  ==========
   step control                                           iterations  tt          ff_cold
@@ -496,14 +507,23 @@ Check past CI's 120 minutes under the forced step control
   ngspice's own, 10 ns limit, xmu = 0.3                  60,020      6, 1, 3     8, 10, 7
   ngspice's own, 10 ns limit, gear                       110,102     3, 56, 11   not run
   breakpoints 8 to 48 ns, 10 ns limit                    71,166      0, 0, 0     2, 1, 2
-  breakpoints 8 to 48 ns, 20 ns limit (landed)           68,131      0, 0, 1     3, 1, 2
+  breakpoints 8 to 48 ns, 20 ns limit                    68,131      0, 0, 1     3, 1, 2
   ====================================================  ==========  ==========  ==========
 
-  (iterations at tt; ff_cold took 182,851 with the old setting and 133,448
-  with the landed one.) Without the breakpoints the StrongARM's evaluation
-  is integrated wrongly and the kit latches flip more often; with them, the
-  rest of the cycle needs no 2 ns limit. The landed setting halves the cost
-  at tt and takes a quarter off at ff_cold, with the same kinds of faults
-  as before, so the rows that count them stay pending. It is a stopgap: the
-  clock generator and latches of the second revision, which cannot flip, are
-  the cure.
+  The last setting looked safe on 54 decisions, and a check run was
+  started with it: its five whole conversions at tt then made 1, 7, 0, 2
+  and 8 wrong decisions, and ss_cold 11 to 24 chopper faults, so 54
+  decisions had been too few to judge a rate of about one in a hundred,
+  and that run was stopped. With trtol = 3 kept and only the step limit
+  raised to 20 ns, 12 us cut runs took 37,773 iterations at tt against
+  50,716 for the old setting (82 against 129 s) and 62,323 against 69,456
+  at ff_cold; bypass took the time to 75 and 92 s, with the same points.
+
+  The landed setting keeps trtol = 3 and the breakpoints, widened to 72 ns
+  after each CLK rise because 'late' and the chopper swap come 62 ns after
+  CLK at ss_cold (clockgen bench), limits the step to 10 ns, the limit
+  within which the keepers of the new latches cannot cross half the supply,
+  and turns bypass on. Five whole conversions at tt with the own latches,
+  this setting without bypass and with the 48 ns window made 0 wrong
+  decisions, 0 BIT changes outside the window and 0 chopper faults
+  (signoff sim). [CHECK]

@@ -54,8 +54,9 @@ rises, so the SR latch holds BIT well before the choppers swap.
 | chop_in, chop_out | xschem leaf cells | xschem/chop_in.sch, xschem/chop_out.sch |
 | cmfb | xschem leaf cell, two switched-capacitor banks | xschem/cmfb.sch |
 | sw_n, sw_tg | xschem leaf cells, NMOS switch and transmission gate with its driver | xschem/sw_n.sch, xschem/sw_tg.sch |
-| comparator | xschem leaf cell, StrongARM and NAND SR latch | xschem/comparator.sch |
-| clockgen | xschem leaf cell, kit standard cells | xschem/clockgen.sch |
+| comparator | xschem leaf cell, StrongARM and an SR latch of own devices held by long-channel keepers | xschem/comparator.sch |
+| clockgen | xschem leaf cell, kit standard cells and the chopper flip-flop | xschem/clockgen.sch |
+| flop | xschem leaf cell with its symbol, flip-flop of own devices held by long-channel keepers | xschem/flop.sch, xschem/flop.sym |
 | integ1, integ2 | SPICE above the leaf cells | spice/integ1.spice, spice/integ2.spice |
 | chopmod | SPICE top level | spice/chopmod.spice |
 | integ1 layout | Magic Tcl script with Magic's sky130 device generators | layout/integ1.tcl |
@@ -131,29 +132,25 @@ Every whole-modulator run is checked against what the circuit must never do.
 scripts/decisions.tcl compares each decision with the sign of x2 taken 1 ns
 before the comparator clock rises (for |x2| above 10 mV), counts changes of
 BIT outside the comparator pulse, and counts cycles whose choppers do not swap
-exactly once within 100 ns of the decision. ngspice flips latched cells
-without any device driving them when its steps are long, so the convert and
-wake benches force time points every 2 ns around the decision and limit the
-step to 2 ns, with trtol = 3. The chopper flip-flop still flips now and
-then: in one step the solver moves the whole latch to its other stable state
-and keeps the step, because the few fC that moved lie under its truncation
-floor (doc/failures.rst). A single flip moves a sinc2 average by at most
-about 0.05 %FS, but shifts an offset sample by up to 3 mV.
+exactly once within 100 ns of the decision. ngspice lands a latch in its other
+stable state within one step when nothing in the step's equations stops it,
+and keeps the step. The chopper flip-flop (xschem/flop.sch) and the
+comparator's SR latch are therefore of the project's own devices: each
+storage node holds a MIM capacitor of its own against long-channel keepers
+whose current at ff_cold cannot carry it across half the supply within one
+10 ns step, and the writes overpower the keepers many times. The reset
+counter and the RUN and run2 latches are still kit cells. The convert, wake
+and offset benches force time points every 2 ns from 8 to 72 ns after each
+CLK rise, where the comparator decides and the choppers swap at every corner,
+with trtol = 3, and elsewhere let ngspice choose its steps up to 10 ns, with
+bypass on. The old setting, a 2 ns limit everywhere, spent about 40% of its
+points in the quiet part of each cycle (doc/failures.rst).
 
-A second clock generator, with inverter-chain delays
-and latches of the project's own devices whose keepers cannot cross half the
-supply in a 10 ns step, was built and measured for this landing and is not in
-it. Its clockgen bench met every row at every corner, with a slowest
-gate-input edge of 1.74 ns at ss_cold (signoff sim), but its 28 sequential
-delay stages set the time step: a conversion took about 20 CPU-minutes at tt
-with ngspice's own step control, and about 70 at ff_cold (from a 40 us cut run), where the
-long-channel delay devices double the Newton iterations. With it the check
-would have needed about 1,000 CPU-minutes, past CI's 120 minutes on 8 cores.
-A comparator SR latch of the project's own devices met the comparator row at
-every corner (2.19 ns at ss_cold). It was taken out again because a check run
-with it showed 32 CPU-minutes a conversion, which looked like twice the
-previous cost; the kit latch then took as long on this machine, so that was
-not the latch's doing, and it waits to be landed. doc/failures.rst has both.
+The second revision of the clock generator (inverter-chain delays, every
+latch of own devices) is not built: a first inverter-chain generator was
+measured in the previous session and cost about 20 CPU-minutes a conversion
+at tt and 70 at ff_cold, because its 28 sequential stages set the time step
+(doc/failures.rst).
 
 This landing's check run (.ci/run on a clean clone of the commit whose
 design is landed, 8 cores) started with another run's first minutes beside
