@@ -526,4 +526,20 @@ Check past CI's 120 minutes under the forced step control
   and turns bypass on. Five whole conversions at tt with the own latches,
   this setting without bypass and with the 48 ns window made 0 wrong
   decisions, 0 BIT changes outside the window and 0 chopper faults
-  (signoff sim). [CHECK]
+  (signoff sim). The check run of this landing's design (bypass on, 72 ns
+  window) then gave 0 wrong decisions and 0 BIT changes outside the window
+  in all 25 conversions, and 0 chopper faults in 24; the one fault, at tt
+  and -0.7 FS, is a cycle whose comparator clock did not rise. A conversion
+  took about 22 CPU-minutes at tt, 26 at ss_cold and 33 at ff_cold, and the
+  whole check 125 minutes, still past CI's 120.
+
+Wake-up never judged settled in the check run
+  In that same check run the wake bench read 1000 us, its mark for a case
+  that never settles, in 6 of 8 cases at tt and 7 of 8 at ff_cold: the
+  integrators' common modes still moved by up to 4.6 mV in the last
+  microsecond, past the bench's allowance of 0.67 mV on an output or 2 mV
+  on a summing node. No decision was
+  wrong and no chopper faulted in those runs. The previous landings met
+  wake_up at every corner with a 2 ns step limit, no bypass and the kit
+  latches; which change moves the common modes is not yet separated, and
+  the row is pending (open).

@@ -12,21 +12,21 @@ latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
 and overload clearing.
 
 The whole modulator is simulated in transistors, and the benches read BIT
-itself where the decimator's flip-flop would sample it. In this landing's check run the
-five conversions at tt tracked within 0.056% of full scale, ss_cold within
-0.96% and ss_hot within 0.044% (schematic), ff_cold 0.027% at -0.7 FS and
-ff_hot 0.34 to 1.66% at the three inputs that had finished (the other four
-ff_cold conversions ran past the bench's 50-minute limit), with no
-comparator decision against the sign of x2. At ff_hot and -0.7 FS the
-conversion misses the specification's 1%, with 68 chopper faults. The simulator still flips the kit cells'
-latches, the comparator's SR latch (0 to 2 BIT changes outside the decision
-window per conversion at tt, 18 in the ff_cold one) and the chopper flip-flop
-(0 to 68 chopper faults per conversion), so those rows stay open
-(doc/failures.rst). The first integrator is drawn in Magic, clean in DRC and
-matched in LVS; the benches that hold it run on its extraction by hand, and
-the check still simulates its schematic for lack of time. The sinc3
-decimator and the real-number model are not built yet. signoff/pending lists
-every part and figure still open.
+itself where the decimator's flip-flop would sample it. In the check run of
+this landing's design all 25 conversions (five inputs from -0.7 to +0.7 FS at
+each of the five corners) tracked within 0.36% of full scale on the
+schematic, against the specification's 1%, with no comparator decision
+against the sign of x2 and no BIT change outside the decision window. The
+chopper flip-flop and the comparator's SR latch are now of the project's own
+devices, with keepers that the simulator cannot flip within one step; 24 of
+the 25 conversions had no chopper fault, and the one fault left, at tt and
+-0.7 FS, is a cycle whose comparator clock did not rise. The reset counter
+and the RUN latches are still kit cells. On this machine that check run took
+longer than CI's 120 minutes (see Results). The first integrator is drawn in
+Magic, clean in DRC and matched in LVS; its own configuration judges the
+drawn input switches and its area, and the whole modulator runs on its
+extraction by hand only. The sinc3 decimator and the real-number model are
+not built yet. signoff/pending lists every part and figure still open.
 
 ## Block diagram
 
@@ -81,52 +81,48 @@ junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "This landing's check
-run" is .ci/run on a clean clone of the commit that put the kit SR latch
-back, whose benches and design are those landed (the later commits change
-only the check script and documents), stopped unfinished at the session's end; "check run" alone is that of
-the previous landing, on 8 cores; "signoff sim" marks single-bench runs made
-after the change that they measure. Noise is an estimate from .noise.
+run" is .ci/run on a clean clone of commit 70540cf, the design landed here,
+on 8 cores; it took 125 minutes (see below). "signoff sim" marks
+single-bench runs made after the change that they measure. Noise is an
+estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.96 at -0.35 FS, ss_hot 0.044, ff_cold 0.027 at -0.7 FS; missed at ff_hot, 1.66 at -0.7 FS; four ff_cold conversions stopped at the 50-minute limit, two at ff_hot unfinished) | 0.007 to 0.056 %FS | 1 %FS | convert, this landing's check run, schematic |
-| wrong decisions and BIT changes outside the decision window, per conversion at tt | 0, and 0 to 2, missed | 0, own rows at tt | convert, this landing's check run, schematic |
-| chopper faults per conversion at tt (up to 62 at ff_hot in the previous check run) | 0 to 4, missed | 0, own row at tt | convert, this landing's check run, schematic |
-| active supply current | 418.6 uA | 600 uA | convert, this landing's stopped check run (extracted) |
-| OTA1 dc gain in place, lower end of +-0.28 V per side, extracted (65.0 dB at ss_hot, 65.7 at ss_cold, 68.4 at ff_hot) | 70.9 dB | 60 dB | ota1, signoff sim at tt, ss_cold, ss_hot and ff_hot; tt from the integ1 configuration |
-| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, check run |
-| wake-up, worst of eight cases, with settled final values (3.24 us at ss_hot) | 2.87 us | 5 us | wake, signoff sim at each corner |
-| sleep current, EN low, CLK running, worse of sleep from phase 2 and from 30 ns after a CLK rise (0.82 uA at ff_hot) | 0.062 uA | 10 uA | sleep, signoff sim at tt and ff_hot |
-| comparator, +-1 mV to a full logic level on a 4 ns clock pulse (1.30 ns at ss_cold) | 0.59 ns | 20 ns | comp, check run |
-| phase margin, OTA1 differential loop (65.1 deg at ss_cold on the schematic, at least 89.96 extracted) | at least 89.96 deg | 60 deg | loop, signoff sim at each corner |
-| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, signoff sim at each corner |
-| phase margin, OTA1 common-mode loop (72.6 deg at ss_cold; 72.8 extracted) | 73.8 deg | 45 deg | loop, signoff sim at each corner |
-| phase margin, OTA2 common-mode loop (70.0 deg at ss_cold; 69.9 extracted) | 86.6 deg | 45 deg | loop, signoff sim at each corner |
-| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.3 uV at ff_hot, 9.0 uV at tt | 20 uV (stretch) | noise, signoff sim at tt, ss_hot and ff_hot |
-| clock phase gap and skew (4.0 and 2.9 ns at ff_cold) | 6.1 and 4.3 ns | 3 and 2 ns | clockgen, check run |
-| residual offset, 30 samples, mean and 3 sigma (0.042 mV over the 25 samples without a chopper fault) | 2.50 mV, missed | 0.3 mV | offset, signoff sim with 30 samples |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.111, ss_hot 0.075, ff_cold 0.148, ff_hot 0.330) | 0 to 0.354 %FS | 1 %FS | convert, this landing's check run |
+| wrong decisions and BIT changes outside the decision window, per conversion, every corner | 0 and 0 | 0, own rows at tt | convert, this landing's check run |
+| chopper faults per conversion (0 in the 20 conversions at the other corners) | 0, and 1 at -0.7 FS, missed | 0, own row at tt | convert, this landing's check run |
+| active supply current | 417.1 uA | 600 uA | convert, this landing's check run |
+| OTA1 dc gain in place, lower end of +-0.28 V per side (65.4 dB at ss_hot) | 70.8 dB | 60 dB | ota1, this landing's check run |
+| input-path on-resistance of the drawn first integrator, extracted (7.71 kOhm at ss_cold) | 2.05 kOhm | 10 kOhm, own row | integ1_switch, signoff run of the integ1 configuration |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, this landing's check run |
+| wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, this landing's check run |
+| sleep current, EN low, CLK running, worse of two entry points (2.25 uA at ff_hot) | 0.065 uA | 10 uA | sleep, this landing's check run |
+| comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, this landing's check run |
+| phase margin, OTA1 differential loop (65.1 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, this landing's check run |
+| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, this landing's check run |
+| phase margin, OTA1 common-mode loop (72.6 deg at ss_cold) | 73.8 deg | 45 deg | loop, this landing's check run |
+| phase margin, OTA2 common-mode loop (70.0 deg at ss_cold) | 86.6 deg | 45 deg | loop, this landing's check run |
+| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.3 uV at ff_hot | 20 uV (stretch) | noise, this landing's check run |
+| clock phase gap and skew (4.10 and 2.93 ns at ff_cold) | 6.13 and 4.35 ns | 3 and 2 ns | clockgen, this landing's check run |
+| residual offset, 30 samples, mean and 3 sigma | -0.289 mV | +-0.3 mV | offset, this landing's check run |
+| offset samples with a wrong x1 step or a DAC-select fault | 1 of 30 (sample 30), missed | 0, own rows | offset, this landing's check run |
 
 Each phase margin comes from a second-order fit of the closed-loop step,
 held to that of a second-order loop with the record's own overshoot where
 that is lower. A fit at the top of its damping range prints 89.96 degrees,
 and the log names it a lower bound, not a measured margin.
 
-The figures marked "signoff sim" come from single-bench runs at each corner
-made for this landing, after the change that they measure; the others come
-from the check run of the previous landing, and the check run of this one
-repeats them all. The noise bench takes the differential charge on both
-sides' sampling capacitors, referred to the differential input, so noise
-that reaches both sides alike through the bias lines cancels.
+The noise bench takes the differential charge on both sides' sampling
+capacitors, referred to the differential input, so noise that reaches both
+sides alike through the bias lines cancels.
 
-The loop figures at every corner come from the schematic with the lvt CMFB
-switches, and those marked extracted from a run at ss_cold with the drawn
-first integrator. The OTA1 gain at tt comes from the integ1 configuration,
-whose bench is the same. The convert, wake and sleep benches take BIT itself
-2 ns before each CLK rise and load BIT and RUN with a kit MIM capacitor of
-about 1.6 fF, the input of the decimator's flip-flop. Until the previous
-landing they recorded BIT through a kit flip-flop, which the simulator
-flipped: its record differed from BIT in 3 of 256 cycles at tt and +0.35 FS,
-enough for a 1.46 %FS miss (doc/failures.rst).
+The convert, wake and sleep benches take BIT itself 2 ns before each CLK rise
+and load BIT and RUN with a kit MIM capacitor of about 1.6 fF, the input of
+the decimator's flip-flop. The input-path bench of the integ1 configuration
+closes both input phases, so its current from INP to INN takes two paths of
+two gates in series, whose resistance equals one gate's: 7.71 kOhm at
+ss_cold on the extraction against 7.77 kOhm for one gate in the switch
+bench on the schematic.
 
 Every whole-modulator run is checked against what the circuit must never do.
 scripts/decisions.tcl compares each decision with the sign of x2 taken 1 ns
@@ -152,20 +148,20 @@ measured in the previous session and cost about 20 CPU-minutes a conversion
 at tt and 70 at ff_cold, because its 28 sequential stages set the time step
 (doc/failures.rst).
 
-This landing's check run (.ci/run on a clean clone of the commit whose
-design is landed, 8 cores) started with another run's first minutes beside
-it and had not finished when the figures above were taken: its conversions
-took about 32 CPU-minutes each at tt and ss_cold and more at ff_cold, about
-800 CPU-minutes for the 25, so on this machine the whole check needs an
-estimated 130 to 150 minutes, past CI's 120. The wake, offset and short
-benches of this design are those of the previous landing except for the BIT
-load and the second sleep case.
-
-The check run of the previous landing (.ci/run on a clean clone of its
-noise-bench commit, 8 cores) took 109.7 minutes, with two helper simulations
-beside it for most of its first hour, and ended SIGNOFF OPEN for both
-configurations. build/signoff/chopmod/spec/values.csv holds every figure at
-every corner.
+This landing's check run (.ci/run on a clean clone of 70540cf, 8 cores, no
+other load after its first minutes) took 125 minutes, past CI's 120, and
+ended SIGNOFF FAIL: wake_up read 1000 us (never settled) at every corner, and
+the pending list still held the tracking, offset, late-BIT and
+offset-chopper rows that it met. A conversion took about 22 CPU-minutes at
+tt and ss_hot, 26 at ss_cold, 25 at ff_hot and 33 at ff_cold; the wake runs
+10 to 14 minutes each, the 30 offset samples about 3 minutes each, the
+clockgen runs about 8 minutes each, and the integ1 configuration's ota1
+bench on the extraction, since replaced, about 13 CPU-minutes at each
+corner. The later commits replace that bench by the input-path bench (102
+seconds for all five corners), start the long benches first, and list the
+rows as that run found them. The wake bench's miss is listed in signoff/pending. The check of the landed commit was not
+run whole again for lack of time; by the figures above it needs about 115
+minutes on this machine, close to CI's limit.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
