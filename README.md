@@ -178,14 +178,15 @@ sides on a checkerboard, inside a ring of dummy units. The switches and both
 choppers, mirrored about the differential axis, and OTA1, whose input pair
 is interdigitated ABBA in its own tied well, each sit in their own p+ guard
 ring, and every well is tied inside. signoff/integ1.toml judges DRC, LVS and
-extraction, and simulates OTA1's gain bench with the extracted first
-integrator (signoff counts the row as schematic while the rest of the bench
-is not drawn). Its planted fault moves one Ci1 unit into the Cs1 group, which
-LVS must reject. The block covers 162,400 um2 (signoff's area figure). `make extract` writes the extraction with
+extraction, the on-resistance of the drawn input path on the extraction
+(benches/integ1_switch.sp), and the block's area, 162,423 um2 (signoff's
+area figure), under a bound of 180,000 um2, about 10% above this drawing, so
+that a redraw that spreads the array or the guard rings shows. Its planted
+fault moves one Ci1 unit into the Cs1 group, which LVS must reject. `make extract` writes the extraction with
 parallel fingers merged into one instance (scripts/merge.tcl), and
 `signoff sim benches/extracted.toml BENCH --corner NAME` runs a bench of the
 whole modulator on it; unmerged, the drawn fingers took a conversion from
-about 17 to 27 CPU-minutes. The check does not use it yet: with it, a check
+about 17 to 27 CPU-minutes. The check does not use it yet: with it, an earlier check
 run of this landing was on course to pass its 120-minute limit. The top-level wires between the blocks are not
 drawn, so spice/wire_loads.spice still estimates them.
 
