@@ -541,5 +541,9 @@ Wake-up never judged settled in the check run
   on a summing node. No decision was
   wrong and no chopper faulted in those runs. The previous landings met
   wake_up at every corner with a 2 ns step limit, no bypass and the kit
-  latches; which change moves the common modes is not yet separated, and
-  the row is pending (open).
+  latches. The step settings are not the cause: the same bench without
+  bypass missed at tt, ss_cold, ff_cold and ff_hot and met only at ss_hot
+  (3.24 us), and with a 2 ns limit as well it still missed 5 of 8 cases at
+  tt (signoff sim). The chopper flip-flop and SR latch of own devices, the
+  design's only other change, are the suspects; not yet traced, and the row
+  is pending (open).
