@@ -21,7 +21,10 @@ chopper flip-flop and the comparator's SR latch are now of the project's own
 devices, with keepers that the simulator cannot flip within one step; 24 of
 the 25 conversions had no chopper fault, and the one fault left, at tt and
 -0.7 FS, is a cycle whose comparator clock did not rise. The reset counter
-and the RUN latches are still kit cells. On this machine that check run took
+and the RUN latches are still kit cells. Since the new latches, though, the
+wake bench no longer finds the common modes settled after wake-up at any
+corner in that check run, so wake_up, met before, is missed and pending.
+On this machine that check run took
 longer than CI's 120 minutes (see Results). The first integrator is drawn in
 Magic, clean in DRC and matched in LVS; its own configuration judges the
 drawn input switches and its area, and the whole modulator runs on its
