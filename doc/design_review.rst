@@ -231,7 +231,8 @@ bench at tt. Its findings follow.
        decision or a BIT change outside the window, and the only chopper
        fault was a cycle at tt whose comparator clock did not rise. The
        reset counter and the RUN and run2 latches are still kit cells, and
-       the RC delay lines stay.
+       the RC delay lines stay. Since the new latches the wake bench no
+       longer finds the common modes settled (wake_up pending).
      - convert's wrong_decisions_typ, late_bit_changes_typ and
        chopper_faults_typ rows; offset_chopper_faults.
    * - L10
