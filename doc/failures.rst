@@ -531,7 +531,7 @@ Check past CI's 120 minutes under the forced step control
   in all 25 conversions, and 0 chopper faults in 24; the one fault, at tt
   and -0.7 FS, is a cycle whose comparator clock did not rise. A conversion
   took about 22 CPU-minutes at tt, 26 at ss_cold and 33 at ff_cold, and the
-  whole check 125 minutes, still past CI's 120.
+  whole check 126 minutes, still past CI's 120.
 
 Wake-up never judged settled in the check run
   In that same check run the wake bench read 1000 us, its mark for a case

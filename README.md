@@ -85,7 +85,7 @@ level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "This landing's check
 run" is .ci/run on a clean clone of commit 70540cf, the design landed here,
-on 8 cores; it took 125 minutes (see below). "signoff sim" marks
+on 8 cores; it took 126 minutes (see below). "signoff sim" marks
 single-bench runs made after the change that they measure. Noise is an
 estimate from .noise.
 
@@ -152,7 +152,7 @@ at tt and 70 at ff_cold, because its 28 sequential stages set the time step
 (doc/failures.rst).
 
 This landing's check run (.ci/run on a clean clone of 70540cf, 8 cores, no
-other load after its first minutes) took 125 minutes, past CI's 120, and
+other load after its first minutes) took 126 minutes, past CI's 120, and
 ended SIGNOFF FAIL: wake_up read 1000 us (never settled) at every corner, and
 the pending list still held the tracking, offset, late-BIT and
 offset-chopper rows that it met. A conversion took about 22 CPU-minutes at
