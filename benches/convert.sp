@@ -34,23 +34,10 @@ xdut vdd 0 vref inp inn clk en clr bit run chopmod
 xlbit bit 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 xlrun run 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 
-* Time points every 2 ns from 8 to 72 ns after each CLK rise, where the comparator decides and
-* the choppers swap at every corner ('late' comes 62 ns after CLK at ss_cold), with trtol = 3;
-* elsewhere ngspice's own step control with a 10 ns limit, within which the keepers of the
-* chopper flip-flop and of the comparator's SR latch cannot carry a storage node across half
-* the supply (flop.sch, comparator.sch). bypass skips devices whose terminal voltages have not
-* moved beyond the tolerances. With the default trtol and a 20 ns limit the StrongARM's
-* evaluation was integrated wrongly (0 to 8 wrong decisions per conversion at tt, kit SR latch);
-* a 2 ns limit everywhere, the old setting, spent about 40% of the points in the quiet part of
-* the cycle. The source only sets breakpoints and loads nothing.
-vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
-+ 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 150n 1m
-+ 152n 0 154n 1m 156n 0 158n 1m 160n 0 162n 1m 164n 0 166n 1m 168n 0 170n 1m 172n 0 500n 0) r=0
-rstep step 0 1g
+.include $ROOT/spice/step_control.spice
 
 .save v(clk) v(run) v(fs) v(vrefs) v(vddb) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.ckc) v(bit) v(xdut.ch1)
-.options klu trtol=3 bypass=1
 .tran 1n 134u 0 10n
 
 .control

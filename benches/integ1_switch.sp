@@ -1,6 +1,5 @@
-* integ1_switch: on-resistance of the drawn first integrator's input path, both input-side
-* transmission gates of one side closed in series (INP to Cs1's bottom plate to INN), over the
-* input range; the rest of the block is idle
+* integ1_switch: on-resistance of the drawn first integrator's input-side transmission gates
+* over the input range, both input phases closed; the rest of the block is idle
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 vcmi vcmi 0 0.45

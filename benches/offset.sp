@@ -32,16 +32,9 @@ xi2 x1p x1n vref vcmi vocm x2p x2n vbn vbnc vbp vbpc ck1 ck1d ck2 ck2d ch1 ch2 d
 xcmp x2p x2n ckc cmpp cmpn vdd 0 comparator
 xw x1p x1n x2p x2n vbn vbnc vbp vbpc vcmi vocm ck1 ck1d ck2 ck2d ch1 ch2 ckc da db rst 0 wire_loads
 
-* The whole-modulator benches' step control, as in the convert bench, whose comment gives the
-* reason: time points every 2 ns from 8 to 72 ns after each CLK rise with trtol = 3, a 10 ns
-* limit elsewhere, bypass on. The source only sets breakpoints and loads nothing.
-vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
-+ 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 150n 1m
-+ 152n 0 154n 1m 156n 0 158n 1m 160n 0 162n 1m 164n 0 166n 1m 168n 0 170n 1m 172n 0 500n 0) r=0
-rstep step 0 1g
+.include $ROOT/spice/step_control.spice
 
 .save v(x1p) v(x1n) v(run) v(clk) v(bit) v(inp) v(inn) v(vref) v(ch1) v(ch2) v(da) v(db)
-.options klu trtol=3 bypass=1
 .tran 1n 14.5u 0 10n
 
 .control

@@ -42,15 +42,10 @@ xlrun run 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 .ic v(xdut.xint1.xcmfb.a)=0 v(xdut.xint1.xcmfb.b)=0 v(xdut.xint2.xcmfb.a)=0 v(xdut.xint2.xcmfb.b)=0
 .ic v(xdut.xint1.vcmc)=0 v(xdut.xint2.vcmc)=0
 
-* breakpoints and step control as in the convert bench, whose comment gives the reason
-vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
-+ 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 150n 1m
-+ 152n 0 154n 1m 156n 0 158n 1m 160n 0 162n 1m 164n 0 166n 1m 168n 0 170n 1m 172n 0 500n 0) r=0
-rstep step 0 1g
+.include $ROOT/spice/step_control.spice
 
 .save v(run) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.ckc) v(bit) v(xdut.ch1)
-.options klu trtol=3 bypass=1
 .tran 1n 9.7u 0 10n
 
 .control
