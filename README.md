@@ -143,7 +143,11 @@ and offset benches force time points every 2 ns from 8 to 72 ns after each
 CLK rise, where the comparator decides and the choppers swap at every corner,
 with trtol = 3, and elsewhere let ngspice choose its steps up to 10 ns, with
 bypass on. The old setting, a 2 ns limit everywhere, spent about 40% of its
-points in the quiet part of each cycle (doc/failures.rst).
+points in the quiet part of each cycle (doc/failures.rst). These settings live in
+spice/step_control.spice. Not built yet: a check of every x1 and x2 step
+against the loop's difference equations and a count of cycles whose phases
+break their order, so neither is counted in any run; and the kit latches of
+the reset counter, RUN and run2 can still be flipped within one step.
 
 The second revision of the clock generator (inverter-chain delays, every
 latch of own devices) is not built: a first inverter-chain generator was
