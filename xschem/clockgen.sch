@@ -38,21 +38,29 @@ C {devices/lab_pin.sym} 160 -30 0 1 {name=l8 sig_type=std_logic lab=gclkb}
 C {sky130_stdcells/inv_2.sym} 100 80 0 0 {name=x_g0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 60 80 0 0 {name=l9 sig_type=std_logic lab=gclkb}
 C {devices/lab_pin.sym} 140 80 0 1 {name=l10 sig_type=std_logic lab=g0}
-T {synchroniser and reset counter, Gray 00 01 11 10: q3 rises at the third edge; CLR at an edge returns to 11} 600 -340 0 0 0.3 0.3 {}
-C {sky130_stdcells/dfrtp_1.sym} 700 -250 0 0 {name=x_b0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 610 -270 0 0 {name=l11 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 610 -250 0 0 {name=l12 sig_type=std_logic lab=d0}
-C {devices/lab_pin.sym} 610 -230 0 0 {name=l13 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 790 -270 0 1 {name=l14 sig_type=std_logic lab=b0}
+T {synchroniser and reset counter of own flip-flops (flop.sch), cleared by rb at their slaves (their clock g0 is low in sleep), Gray 00 01 11 10: q3 rises at the third edge; CLR at an edge returns to 11} 600 -340 0 0 0.3 0.3 {}
+C {flop.sym} 700 -250 0 0 {name=x_b0}
+C {devices/lab_pin.sym} 670 -290 0 0 {name=lfb00 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 670 -270 0 0 {name=lfb01 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 670 -250 0 0 {name=lfb02 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 670 -230 0 0 {name=lfb03 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 670 -210 0 0 {name=lfb04 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 730 -290 0 1 {name=lfb05 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 730 -270 0 1 {name=lfb06 sig_type=std_logic lab=b0s}
+C {devices/lab_pin.sym} 730 -250 0 1 {name=lfb07 sig_type=std_logic lab=VDD}
 C {sky130_stdcells/nand2b_1.sym} 700 -140 0 0 {name=x_d0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 640 -160 0 0 {name=l15 sig_type=std_logic lab=CLR}
 C {devices/lab_pin.sym} 640 -120 0 0 {name=l16 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 760 -140 0 1 {name=l17 sig_type=std_logic lab=d0}
-C {sky130_stdcells/dfrtp_1.sym} 700 -30 0 0 {name=x_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 610 -50 0 0 {name=l18 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 610 -30 0 0 {name=l19 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 610 -10 0 0 {name=l20 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 790 -50 0 1 {name=l21 sig_type=std_logic lab=b1}
+C {flop.sym} 700 -30 0 0 {name=x_b1}
+C {devices/lab_pin.sym} 670 -70 0 0 {name=lfb10 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 670 -50 0 0 {name=lfb11 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 670 -30 0 0 {name=lfb12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 670 -10 0 0 {name=lfb13 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 670 10 0 0 {name=lfb14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 730 -70 0 1 {name=lfb15 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 730 -50 0 1 {name=lfb16 sig_type=std_logic lab=b1s}
+C {devices/lab_pin.sym} 730 -30 0 1 {name=lfb17 sig_type=std_logic lab=VDD}
 C {sky130_stdcells/or2_1.sym} 700 80 0 0 {name=x_d1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l22 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 640 100 0 0 {name=l23 sig_type=std_logic lab=b1}
@@ -64,30 +72,30 @@ C {devices/lab_pin.sym} 760 190 0 1 {name=l27 sig_type=std_logic lab=q3}
 C {sky130_stdcells/inv_1.sym} 700 300 0 0 {name=x_rst VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 660 300 0 0 {name=l28 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 740 300 0 1 {name=l29 sig_type=std_logic lab=rst}
-T {run2 (phase 2 allowed): set by n1q, cleared 4 to 10 ns after CLK rises; RUN: set by CLK rising in ck2d} 1200 -340 0 0 0.3 0.3 {}
-C {sky130_stdcells/nor2_1.sym} 1300 -250 0 0 {name=x_rr VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 -270 0 0 {name=l30 sig_type=std_logic lab=g1b}
-C {devices/lab_pin.sym} 1240 -230 0 0 {name=l31 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 1360 -250 0 1 {name=l32 sig_type=std_logic lab=rr}
-C {sky130_stdcells/nor3_1.sym} 1300 -140 0 0 {name=x_run2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 -180 0 0 {name=l33 sig_type=std_logic lab=rr}
-C {devices/lab_pin.sym} 1240 -140 0 0 {name=l34 sig_type=std_logic lab=rbb}
-C {devices/lab_pin.sym} 1240 -100 0 0 {name=l35 sig_type=std_logic lab=run2b}
-C {devices/lab_pin.sym} 1360 -140 0 1 {name=l36 sig_type=std_logic lab=run2}
-C {sky130_stdcells/nor2b_1.sym} 1300 -30 0 0 {name=x_run2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 -50 0 0 {name=l37 sig_type=std_logic lab=run2}
-C {devices/lab_pin.sym} 1240 -10 0 0 {name=l38 sig_type=std_logic lab=n1q}
-T {set from n1q, not ck1, so no phase 2 runs while ck1 runs in the reset count} 1400 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1360 -30 0 1 {name=l39 sig_type=std_logic lab=run2b}
-C {sky130_stdcells/a21oi_1.sym} 1300 80 0 0 {name=x_runb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 40 0 0 {name=l40 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 1220 80 0 0 {name=l41 sig_type=std_logic lab=ck2d}
-C {devices/lab_pin.sym} 1220 120 0 0 {name=l42 sig_type=std_logic lab=RUN}
-C {devices/lab_pin.sym} 1380 80 0 1 {name=l43 sig_type=std_logic lab=runb}
-C {sky130_stdcells/nor2_1.sym} 1300 190 0 0 {name=x_run VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1240 170 0 0 {name=l44 sig_type=std_logic lab=rbb}
-C {devices/lab_pin.sym} 1240 210 0 0 {name=l45 sig_type=std_logic lab=runb}
-C {devices/lab_pin.sym} 1360 190 0 1 {name=l46 sig_type=std_logic lab=RUN}
+T {run2 (phase 2 allowed): q3 taken at the CLK fall, so it holds through phase 2 and its end; RUN: q3 taken at the next CLK rise, then held by its own output} 1200 -340 0 0 0.3 0.3 {}
+C {flop.sym} 1300 -200 0 0 {name=x_run2}
+C {devices/lab_pin.sym} 1270 -240 0 0 {name=lfr20 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 1270 -220 0 0 {name=lfr21 sig_type=std_logic lab=gclkb}
+C {devices/lab_pin.sym} 1270 -200 0 0 {name=lfr22 sig_type=std_logic lab=rbb}
+C {devices/lab_pin.sym} 1270 -180 0 0 {name=lfr23 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 1270 -160 0 0 {name=lfr24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1330 -240 0 1 {name=lfr25 sig_type=std_logic lab=run2}
+C {devices/lab_pin.sym} 1330 -220 0 1 {name=lfr26 sig_type=std_logic lab=run2s}
+C {devices/lab_pin.sym} 1330 -200 0 1 {name=lfr27 sig_type=std_logic lab=VDD}
+C {sky130_stdcells/or2_1.sym} 1300 0 0 0 {name=x_runin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -20 0 0 {name=lri0 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 1240 20 0 0 {name=lri1 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 1360 0 0 1 {name=lri2 sig_type=std_logic lab=runin}
+C {flop.sym} 1300 150 0 0 {name=x_run}
+C {devices/lab_pin.sym} 1270 110 0 0 {name=lfrn0 sig_type=std_logic lab=runin}
+C {devices/lab_pin.sym} 1270 130 0 0 {name=lfrn1 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 1270 150 0 0 {name=lfrn2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1270 170 0 0 {name=lfrn3 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 1270 190 0 0 {name=lfrn4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1330 110 0 1 {name=lfrn5 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 1330 130 0 1 {name=lfrn6 sig_type=std_logic lab=runs}
+C {devices/lab_pin.sym} 1330 150 0 1 {name=lfrn7 sig_type=std_logic lab=VDD}
+T {flip-flops of own devices (flop.sch), whose keepers cannot cross half the supply within one 10 ns step; the kit latches here could. run2 clears its master too (rbb), because its clock, gclkb, is high in sleep} 1200 330 0 0 0.2 0.2 {}
 T {tapped delay line: g1 (skew), g2 (non-overlap), g3 (late rise of the d copies)} 1800 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -250 0 0 {name=R1 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 -220 0 0 {name=l47 sig_type=std_logic lab=r1}
@@ -207,7 +215,7 @@ C {devices/lab_pin.sym} 3060 610 0 0 {name=l120 sig_type=std_logic lab=BIT}
 C {devices/lab_pin.sym} 3140 550 0 1 {name=l121 sig_type=std_logic lab=db}
 T {chopper: toggles on late; break-before-make through the RC copies f1, f2} 3600 -340 0 0 0.3 0.3 {}
 C {flop.sym} 3700 -250 0 0 {name=x_chq}
-C {devices/lab_pin.sym} 3670 -290 0 0 {name=l122 sig_type=std_logic lab=ch2}
+C {devices/lab_pin.sym} 3670 -290 0 0 {name=l122 sig_type=std_logic lab=dq}
 C {devices/lab_pin.sym} 3670 -270 0 0 {name=l123 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 3670 -250 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3670 -230 0 0 {name=l125 sig_type=std_logic lab=EN}
@@ -216,6 +224,10 @@ C {devices/lab_pin.sym} 3730 -290 0 1 {name=l125b sig_type=std_logic lab=cq}
 C {devices/lab_pin.sym} 3730 -270 0 1 {name=l125c sig_type=std_logic lab=cqs}
 C {devices/lab_pin.sym} 3730 -250 0 1 {name=l125d sig_type=std_logic lab=VDD}
 T {flip-flop of own devices whose keepers cannot cross half the supply within one 10 ns step (flop.sch); the kit flip-flop here was flipped by the simulator} 3600 -420 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 3900 -140 0 0 {name=x_dq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3860 -140 0 0 {name=ldq0 sig_type=std_logic lab=cq}
+C {devices/lab_pin.sym} 3940 -140 0 1 {name=ldq1 sig_type=std_logic lab=dq}
+T {toggle input of its own: as late falls, the master's capacitor meets the opposite level on d, and on ch2 that charge raised the chopper line to 0.2 V} 3800 -200 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3700 -140 0 0 {name=x_chqb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3660 -140 0 0 {name=l126 sig_type=std_logic lab=cq}
 C {devices/lab_pin.sym} 3740 -140 0 1 {name=l127 sig_type=std_logic lab=cqb}
