@@ -18,17 +18,17 @@ C {opin.sym} -1500 -350 0 0 {name=p10 lab=READY}
 C {iopin.sym} -1700 -450 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -1700 -400 0 0 {name=p12 lab=VSS}
 T {beta multiplier, 10 uA a branch} -1240 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1180 -600 0 0 {name=R1 W=1 L=32 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} -1180 -630 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -1180 -570 0 1 {name=l2 lab=rs}
+C {sky130_fd_pr/res_high_po.sym} -1180 -600 0 0 {name=R1 W=1 L=21 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} -1180 -630 0 1 {name=l1 lab=rs}
+C {lab_pin.sym} -1180 -570 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} -1200 -600 0 0 {name=l3 lab=VSS}
-T {l = 32 sets 10 uA at tt} -1090 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -430 0 0 {name=M4 W=8 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1180 -460 0 1 {name=l4 lab=rs}
+T {l = 21 sets 10 uA at tt} -1090 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -430 0 0 {name=M4 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 -460 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} -1220 -430 0 0 {name=l5 lab=vbp}
-C {lab_pin.sym} -1180 -400 0 1 {name=l6 lab=vbn}
+C {lab_pin.sym} -1180 -400 0 1 {name=l6 lab=nc}
 C {lab_pin.sym} -1180 -430 0 1 {name=l7 lab=VDD}
-T {four p units: k = 4} -1090 -450 0 0 0.2 0.2 {}
+T {p unit: mirrors m3 into the core diode} -1090 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -260 0 0 {name=M3 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1180 -290 0 1 {name=l8 lab=VDD}
 C {lab_pin.sym} -1220 -260 0 0 {name=l9 lab=vbp}
@@ -41,12 +41,12 @@ C {lab_pin.sym} -1220 -90 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} -1180 -60 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} -1180 -90 0 1 {name=l15 lab=VSS}
 T {n unit, diode: vbn} -1090 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 80 0 0 {name=M2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 80 0 0 {name=M2 W=8 L=1 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1180 50 0 1 {name=l16 lab=vbp}
-C {lab_pin.sym} -1220 80 0 0 {name=l17 lab=vbn}
-C {lab_pin.sym} -1180 110 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} -1220 80 0 0 {name=l17 lab=nc}
+C {lab_pin.sym} -1180 110 0 1 {name=l18 lab=rs}
 C {lab_pin.sym} -1180 80 0 1 {name=l19 lab=VSS}
-T {n unit} -1090 60 0 0 0.2 0.2 {}
+T {eight times m26 in weak inversion: i r is then set by vt ln 8, so low resistors raise the current by a sixth, not a half} -1090 60 0 0 0.2 0.2 {}
 T {start-up kick} -440 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -600 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -630 0 1 {name=l20 lab=vbp}
@@ -258,3 +258,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3620 -90 0 0 {name=C3 W=22.4 L=22.4 MF=1 model
 C {lab_pin.sym} 3620 -120 0 1 {name=l147 lab=VOCM}
 C {lab_pin.sym} 3620 -60 0 1 {name=l148 lab=VSS}
 T {1 pF: within 10 mV 0.6 us after enable} 3710 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 250 0 0 {name=M26 W=8 L=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 220 0 1 {name=l149 lab=nc}
+C {lab_pin.sym} -1220 250 0 0 {name=l150 lab=nc}
+C {lab_pin.sym} -1180 280 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} -1180 250 0 1 {name=l152 lab=VSS}
+T {core diode, 64 squares: weak inversion at 10 uA} -1090 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 420 0 0 {name=M27 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 390 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} -1220 420 0 0 {name=l154 lab=vbp}
+C {lab_pin.sym} -1180 450 0 1 {name=l155 lab=vbn}
+C {lab_pin.sym} -1180 420 0 1 {name=l156 lab=VDD}
+T {p unit: feeds m1} -1090 400 0 0 0.2 0.2 {}
