@@ -37,7 +37,8 @@ xlrun run 0 sky130_fd_pr__cap_mim_m3_1 W=0.75 L=0.75 MF=1 m=1
 .include $ROOT/spice/step_control.spice
 
 .save v(clk) v(run) v(fs) v(vrefs) v(vddb) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ v(xdut.ckc) v(bit) v(xdut.ch1)
++ v(xdut.ckc) v(bit) v(xdut.ch1) v(xdut.ch2) v(xdut.ck1) v(xdut.ck1d) v(xdut.ck2) v(xdut.ck2d)
++ v(xdut.da) v(xdut.db)
 .tran 1n 134u 0 10n
 
 .control
@@ -57,6 +58,13 @@ let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let bits = vector(256)
 let applied = vector(256)
+* for the step check: states, the bit decided and the chopper state, all at the end of phase 1
+let stepbit = vector(256)
+let x1k = vector(256)
+let x2k = vector(256)
+let uk = vector(256)
+let refk = vector(256)
+let chopk = vector(256)
 let x1peak = 0
 let x2peak = 0
 let k = 0
@@ -69,6 +77,14 @@ while k < 256
   let th = tstart + k*500n + 240n
   meas tran x1s find x1 at=$&th
   meas tran x2s find x2 at=$&th
+  meas tran bs find v(bit) at=$&th
+  meas tran cs find v(xdut.ch1) at=$&th
+  let stepbit[k] = bs/rail
+  let x1k[k] = x1s
+  let x2k[k] = x2s
+  let uk[k] = vin*vr
+  let refk[k] = vr
+  let chopk[k] = cs/rail
   if abs(x1s) > x1peak
     let x1peak = abs(x1s)
   end
@@ -84,6 +100,42 @@ let index = vector(256)
 let level = {$simplot}.bits
 let input = {$simplot}.applied
 wrdata bits.txt level input
+let decided = {$simplot}.stepbit
+let state1 = {$simplot}.x1k
+let state2 = {$simplot}.x2k
+let drive = {$simplot}.uk
+let reference = {$simplot}.refk
+let chop = {$simplot}.chopk
+wrdata steps.txt decided state1 state2 drive reference chop
+setplot $simplot
+
+* the clock phases over the conversion's cycles, for the phase check of scripts/loopcheck.tcl
+let n0 = mean(time lt tstart)*length(time)
+let n1 = mean(time le tstop)*length(time) - 1
+let ptime = time[n0,n1]
+let pclk = v(clk)[n0,n1]
+let pck1 = v(xdut.ck1)[n0,n1]
+let pck1d = v(xdut.ck1d)[n0,n1]
+let pck2 = v(xdut.ck2)[n0,n1]
+let pck2d = v(xdut.ck2d)[n0,n1]
+let pckc = v(xdut.ckc)[n0,n1]
+let pch1 = v(xdut.ch1)[n0,n1]
+let pch2 = v(xdut.ch2)[n0,n1]
+let pda = v(xdut.da)[n0,n1]
+let pdb = v(xdut.db)[n0,n1]
+set curplot = new
+let t = {$simplot}.ptime
+let clock = {$simplot}.pclk
+let ck1 = {$simplot}.pck1
+let ck1d = {$simplot}.pck1d
+let ck2 = {$simplot}.pck2
+let ck2d = {$simplot}.pck2d
+let ckc = {$simplot}.pckc
+let ch1 = {$simplot}.pch1
+let ch2 = {$simplot}.pch2
+let da = {$simplot}.pda
+let db = {$simplot}.pdb
+wrdata phases.txt clock ck1 ck1d ck2 ck2d ckc ch1 ch2 da db
 setplot $simplot
 
 * every decision of the run, for scripts/decisions.tcl

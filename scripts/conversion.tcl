@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# figures of one conversion: sinc2 tracking from bits.txt, decisions from decisions.txt
+# figures of one conversion: sinc2 tracking from bits.txt, decisions from decisions.txt, the
+# integrator steps from steps.txt and the clock phases from phases.txt
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sinc2.tcl]
 source [file join $here decisions.tcl]
+source [file join $here loopcheck.tcl]
 
 if {[llength $argv] == 1} {
     set folder [lindex $argv 0]
@@ -17,6 +19,7 @@ if {[llength $argv] == 1} {
 if {[catch {
     lassign [sinc2::error_pct [file join $folder bits.txt]] error estimate applied
     set counts [decisions::count [file join $folder decisions.txt]]
+    set loop [loopcheck::check $folder]
 } message]} {
     puts stderr $message
     exit 1
@@ -29,6 +32,6 @@ if {[dict get $counts decisions] < $sinc2::length} {
 }
 puts [format "sinc2_fs = %.6f" $estimate]
 puts [format "track_err_pct = %.4f" $error]
-dict for {name value} $counts {
+dict for {name value} [dict merge $counts $loop] {
     puts "$name = $value"
 }
