@@ -223,18 +223,17 @@ bench at tt. Its findings follow.
        cell whose nodes hold 1 to 3 fC, beside RC delay lines that hold
        gates in their high-gain region.
      - serious
-     - Partly mended. The chopper flip-flop (xschem/flop.sch) and the
-       comparator's SR latch are of own devices, with a MIM capacitor on
-       each storage node and long-channel keepers that cannot carry it
-       across half the supply within one 10 ns step at ff_cold. In the
-       check run of this landing no conversion at any corner made a wrong
-       decision or a BIT change outside the window, and the only chopper
-       fault was a cycle at tt whose comparator clock did not rise. The
-       reset counter and the RUN and run2 latches are still kit cells, and
-       the RC delay lines stay. Since the new latches the wake bench no
-       longer finds the common modes settled (wake_up pending).
-     - convert's wrong_decisions_typ, late_bit_changes_typ and
-       chopper_faults_typ rows; offset_chopper_faults.
+     - Partly mended. Every latch of the IP is of own devices: the
+       chopper flip-flop, the reset counter, run2 and RUN are flip-flops of
+       xschem/flop.sch, and the comparator's SR latch is in
+       comparator.sch, each storage node with a MIM capacitor and
+       long-channel keepers that cannot carry it across half the supply
+       within one 10 ns step at ff_cold. The RC delay lines stay, so the
+       second revision's inverter chains are not built.
+     - convert's wrong_decisions, late_bit_changes, chopper_faults,
+       step_faults_x1, step_faults_x2 and phase_faults rows at every
+       corner; offset_wrong_steps, offset_chopper_faults and
+       offset_dac_faults.
    * - L10
      - A conversion costs 16 to 24 CPU-minutes and the check 100 to 110 of
        CI's 120 minutes.
@@ -267,8 +266,13 @@ bench at tt. Its findings follow.
      - OTA1 misses 60 dB at ff, 105 C, 1.62 V and at ss with low
        resistors, 105 C, 1.62 V.
      - serious
-     - Not mended; listed in the README's crossed-corner table.
-     - ota1 bench at benches/crossed.toml's corners, by hand.
+     - Mended in the bias. OTA1's gain peaks at a unit current that
+       scales as 1/R, and the old beta multiplier's current scaled about
+       as 1/R squared. Its core now runs in weak inversion, where I R is
+       set by vt ln 8: 62.1 dB at ff_hot_vmin and 62.4 dB at ss_rclow_hot,
+       against 56.3 and 57.4 dB (signoff sim of the ota1 bench).
+     - ota1 bench at benches/crossed.toml's corners, by hand; ota1_gain
+       row at the locked corners.
    * - D1
      - 20 fF on a latch node does not make ngspice reject a flip.
      - serious
@@ -276,16 +280,18 @@ bench at tt. Its findings follow.
        stays below the node's capacitance times half the supply, with the
        benches' step limit at 10 ns: the chopper flip-flop and the
        comparator's SR latch (numbers beside the devices in flop.sch and
-       comparator.sch). The kit latches of the reset counter, RUN and run2
-       are not yet replaced.
-     - late_bit_changes_typ and chopper_faults_typ rows.
+       comparator.sch), and the reset counter, run2 and RUN, which are
+       flip-flops of the same cell as the chopper's.
+     - late_bit_changes and chopper_faults rows; phase_faults.
    * - D2
      - A bit-for-bit comparison with a 0.1 ns run compares coin tosses.
      - serious
-     - Not built in this landing. A step check against the difference
-       equations was written and run on the inverter-chain generator
-       (doc/failures.rst); it lands with that generator.
-     - none yet.
+     - The convert bench checks every x1 and x2 step against the
+       difference equations, fitted over the run, and counts the cycles
+       whose phases break their order (scripts/loopcheck.tcl). The
+       bit-for-bit comparison with a fine run (make reference) is not
+       built.
+     - step_faults_x1, step_faults_x2 and phase_faults rows.
    * - D3
      - The reference runs do not fit the check.
      - serious

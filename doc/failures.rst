@@ -306,7 +306,7 @@ OTA1 gain at 105 C
   integrator 65.0 dB at ss_hot and 68.4 dB at ff_hot (signoff sim of the ota1
   bench). It costs about 47 uA of supply and 3.6 times the gate area.
 
-OTA1 gain at the crossed corners (open)
+OTA1 gain at the crossed corners
   At the crossings outside the locked corners (benches/crossed.toml, one
   run of each short bench by hand) OTA1 gave 36.0 dB with fast transistors
   at 105 C and 1.62 V with low resistors and capacitors, and 36.7 dB with
@@ -317,7 +317,19 @@ OTA1 gain at the crossed corners (open)
   0.13 V across it against 0.22 V of vdsat. With the redesigned OTA1 the
   same two cases gave 56.3 and 57.4 dB, and shorter gate-line resistors
   59.1 and 58.3 dB, at the cost of 4 dB at mid swing, with the CMFB sinks
-  then at their limit. The case stays listed in the README.
+  then at their limit.
+
+  With OTA1 fed from an ideal current, its gain at both crossings peaked
+  at 12 to 13 uA a unit (62 to 63 dB), and at ss_hot, with high
+  resistors, near 10 uA: the best current scales about as 1/R, and the
+  strong-inversion beta multiplier's went as 1/R squared. Its core now runs
+  in weak inversion (an n pair of 8 and 64 squares, W = 8 and L = 1, fed
+  1:1), where I R is set by vt ln 8, so low resistors raise the unit current
+  by about a sixth instead of a half (13.1 and 13.3 uA at the two crossings
+  against 15.7 and 16.3, 9.3 uA at tt against 10.8). OTA1 then gave 62.1
+  dB at ff_hot_vmin and 62.4 dB at ss_rclow_hot, and 69.9, 69.3, 65.8, 70.7
+  and 68.4 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff sim of the
+  ota1 bench, schematic). The supply current falls by about a tenth.
 
 Whole-modulator runs slower on the extraction
   A conversion at tt took 27.4 CPU-minutes on Magic's extraction of the
@@ -533,17 +545,59 @@ Check past CI's 120 minutes under the forced step control
   took about 22 CPU-minutes at tt, 26 at ss_cold and 33 at ff_cold, and the
   whole check 126 minutes, still past CI's 120.
 
-Wake-up never judged settled in the check run
-  In that same check run the wake bench read 1000 us, its mark for a case
-  that never settles, in 6 of 8 cases at tt and 7 of 8 at ff_cold: the
-  integrators' common modes still moved by up to 4.6 mV in the last
-  microsecond, past the bench's allowance of 0.67 mV on an output or 2 mV
-  on a summing node. No decision was
-  wrong and no chopper faulted in those runs. The previous landings met
-  wake_up at every corner with a 2 ns step limit, no bypass and the kit
-  latches. The step settings are not the cause: the same bench without
-  bypass missed at tt, ss_cold, ff_cold and ff_hot and met only at ss_hot
-  (3.24 us), and with a 2 ns limit as well it still missed 5 of 8 cases at
-  tt (signoff sim). The chopper flip-flop and SR latch of own devices, the
-  design's only other change, are the suspects; not yet traced, and the row
-  is pending (open).
+Wake-up never judged settled in the check run (open)
+  In the check run of the landing that brought the own chopper flip-flop and
+  SR latch, the wake bench read 1000 us, its mark for a case that never
+  settles, in most cases at every corner: the integrators' common modes
+  moved by up to 4.6 mV over the bench's last microsecond, past its
+  allowance of 0.67 mV on an output and 2 mV on a summing node. No decision
+  was wrong and no chopper faulted in those runs. The previous landings met
+  wake_up with a 2 ns step limit, no bypass and the kit latches.
+
+  Case 0 at tt, rerun alone with the first integrator's common modes
+  written at every point, shows no tail. The held output common mode of
+  OTA1 differs from cycle to cycle by 1 to 5 mV with the loop's state (898.8
+  to 905.0 mV over the last ten cycles), and the summing nodes, which float
+  on Ci in phase 1, follow it within 1 mV. The common-mode feedback swaps
+  its capacitor banks with the choppers, and each swap leaves a residue
+  that depends on the outputs at that moment. The bench compares the mean
+  of two samples with the mean of the two before, so its figure is a draw
+  from that spread. The same case with the kit chopper flip-flop read
+  0.87 mV, with the old step control 0.70 mV, and with the design of two
+  landings ago (kit flip-flop and kit SR latch) under the present step
+  control 0.67 mV on OTA2's output, so neither the flip-flop, the latch nor
+  the step control is the cause: the allowance sits inside the circuit's
+  own spread, and earlier passes were draws that fell under it. The row
+  stays pending until either the spread is reduced in the common-mode
+  feedback of the drawn first integrator, or the bench tells a tail from it
+  over enough cycles, which costs a longer run.
+
+Counter, RUN and run2 latches of kit cells
+  The last two faults of the check run before this change both fit a
+  flip of the reset counter's kit flip-flops. In the conversion at tt and
+  -0.7 FS one cycle had no comparator pulse while the choppers swapped on
+  time, and offset sample 30 skipped the integrations of two cycles after
+  RUN had risen, with one DAC select missing (0 chopper faults). The
+  comparator clock and phase 2 both need q3, the counter's third state,
+  so one cycle of q3 low gives exactly those symptoms; the cycles were not
+  traced further. The counter, RUN and run2 are now flip-flops of own
+  devices (flop.sch, as the chopper's). run2 takes q3 at the CLK fall, so
+  it holds through phase 2 and its end, and clears its master as well
+  because its clock is high in sleep; RUN takes q3 at the next CLK rise
+  and then holds itself through an OR gate. The phase table and the
+  release at the third edge are unchanged (t_release 1.083 us at tt
+  against 1.081 us, clockgen bench), and the conversion at tt and -0.7 FS
+  then tracked within 0.148 %FS with no wrong decision, BIT change outside
+  the window or chopper fault (signoff sim).
+
+Chopper line raised by the flip-flop's master capacitor
+  The phase check, new in the convert bench, counted 23 faults in a
+  conversion at tt and +0.35 FS, all on ch2: a 0.2 V spike 283 ns after
+  CLK rose, when 'late' falls and the chopper flip-flop's master opens.
+  The master's 72 fF then held the level of the last toggle, the opposite
+  of its input ch2, and dumped that charge onto the chopper line, which a
+  nor2_1 holds low. A spike this small turns on no switch, but it crosses
+  the 10% level at which the phases are judged. The flip-flop now takes
+  its toggle input from an inverter of its own (dq = not cq), which only
+  the flip-flop loads.
+

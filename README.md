@@ -58,7 +58,7 @@ rises, so the SR latch holds BIT well before the choppers swap.
 | cmfb | xschem leaf cell, two switched-capacitor banks | xschem/cmfb.sch |
 | sw_n, sw_tg | xschem leaf cells, NMOS switch and transmission gate with its driver | xschem/sw_n.sch, xschem/sw_tg.sch |
 | comparator | xschem leaf cell, StrongARM and an SR latch of own devices held by long-channel keepers | xschem/comparator.sch |
-| clockgen | xschem leaf cell, kit standard cells and the chopper flip-flop | xschem/clockgen.sch |
+| clockgen | xschem leaf cell, kit logic gates, RC delay lines and four flip-flops of own devices (chopper, reset counter, run2, RUN) | xschem/clockgen.sch |
 | flop | xschem leaf cell with its symbol, flip-flop of own devices held by long-channel keepers | xschem/flop.sch, xschem/flop.sym |
 | integ1, integ2 | SPICE above the leaf cells | spice/integ1.spice, spice/integ2.spice |
 | chopmod | SPICE top level | spice/chopmod.spice |
@@ -138,16 +138,26 @@ comparator's SR latch are therefore of the project's own devices: each
 storage node holds a MIM capacitor of its own against long-channel keepers
 whose current at ff_cold cannot carry it across half the supply within one
 10 ns step, and the writes overpower the keepers many times. The reset
-counter and the RUN and run2 latches are still kit cells. The convert, wake
+counter, run2 and RUN are flip-flops of the same cell. The convert, wake
 and offset benches force time points every 2 ns from 8 to 72 ns after each
 CLK rise, where the comparator decides and the choppers swap at every corner,
 with trtol = 3, and elsewhere let ngspice choose its steps up to 10 ns, with
 bypass on. The old setting, a 2 ns limit everywhere, spent about 40% of its
 points in the quiet part of each cycle (doc/failures.rst). These settings live in
-spice/step_control.spice. Not built yet: a check of every x1 and x2 step
-against the loop's difference equations and a count of cycles whose phases
-break their order, so neither is counted in any run; and the kit latches of
-the reset counter, RUN and run2 can still be flipped within one step.
+spice/step_control.spice.
+
+The convert bench also checks every x1 and x2 step against the loop's
+difference equations (scripts/loopcheck.tcl). Over the run it fits
+x1(k+1) - x1(k) = g1 (u - v VREF) + o1 + c1 s and x2(k+1) - x2(k) =
+g2 x1 - g2 b2 v VREF + o2 + c2 s, with v the run's own bit and s the chopper
+state at the end of phase 1, and counts the steps that miss their fit by
+more than 1% of the fitted DAC step (one chopper fault moves x1 by about
+3%). It counts, too, the cycles whose phases overlap or break their order
+at 10% of the supply, whose choppers do not swap once between the end of
+the comparator pulse and the end of phase 1, or whose DAC selects overlap.
+Each count has a row of the project's own at 0 at every corner. A DAC
+select may rise while the choppers swap, because in phase 1 it only charges
+the reference capacitors, whose op-amp side sits at VCMI through ck1.
 
 The second revision of the clock generator (inverter-chain delays, every
 latch of own devices) is not built: a first inverter-chain generator was
@@ -209,31 +219,44 @@ outside continuous integration (`signoff sim benches/crossed.toml BENCH
 (ss_cold_vmax), fast ones at 105 C and 1.62 V (ff_hot_vmin), fast ones with
 high resistors and capacitors at 1.98 V, cold and hot (ff_rchigh_cold,
 ff_rchigh_hot), and slow ones with low resistors and capacitors at 1.62 V,
-hot and cold (ss_rclow_hot, ss_rclow_cold). The startup, sleep, ota1, loop,
-comp, noise, clockgen and switch benches were run once at each on the
-previous landing's design; convert, wake and offset were not run there.
+hot and cold (ss_rclow_hot, ss_rclow_cold).
 
-| crossed corner | missed |
-|---|---|
-| ss_cold_vmax, ff_rchigh_cold, ff_rchigh_hot | nothing |
-| ff_hot_vmin | OTA1 gain 36.0 dB (56.3 dB with the redesigned OTA1) |
-| ss_rclow_hot | OTA1 gain 36.7 dB (57.4 dB with the redesigned OTA1) |
-| ss_rclow_cold | OTA1 gain 59.75 dB (69.3 dB with the redesigned OTA1); OTA1 differential margin 58.9 deg and OTA2 common-mode margin 21.5 deg (61.1 and 65.7 deg with the redesigned OTA1 and the lvt CMFB switches) |
+On this landing's design the sleep, comp and clockgen benches and one
+conversion at +0.7 FS were run once at each crossed corner, and the ota1
+bench at ff_hot_vmin and ss_rclow_hot (signoff sim, schematic):
 
-Low resistors raise the bias current by about half, and at 1.62 V OTA1's
-folded cascode runs out of headroom (doc/failures.rst). The OTA1 gain at
-105 C and 1.62 V with low resistors stays open with its cause; the figures
-in brackets come from scratch runs of the redesigned cell. The active
-current reaches 497 uA at ff_hot_vmin, where the specification's 600 uA row
-does not apply.
+| crossed corner | conversion at +0.7 FS | sleep | comparator | gap, skew |
+|---|---|---|---|---|
+| ss_cold_vmax | 0.136 %FS | 0.14 uA | 1.06 ns | 7.39, 5.03 ns |
+| ff_hot_vmin | 0.051 %FS | 2.19 uA | 1.10 ns | 5.09, 3.62 ns |
+| ff_rchigh_cold | 0.160 %FS, 2 wrong decisions, missed | 0.14 uA | 0.77 ns | 6.89, 4.69 ns |
+| ff_rchigh_hot | 0.233 %FS | 4.20 uA | 0.79 ns | 7.50, 5.27 ns |
+| ss_rclow_hot | 0.039 %FS | 0.24 uA | 1.58 ns | 5.35, 4.01 ns |
+| ss_rclow_cold | 0.010 %FS | 0.13 uA | 2.08 ns | 5.97, 4.32 ns |
+
+Every conversion made no BIT change outside the decision window, no
+chopper fault, no step off the difference equations and no phase fault,
+and every clock generator run swapped the choppers 20 times in 20 cycles.
+At ff_rchigh_cold two decisions went against x2 at +20 and +12 mV, although
+the comparator bench finds 0.03 mV of offset at that corner; the cause is
+not traced. OTA1's gain, 56.3 and 57.4 dB at ff_hot_vmin and ss_rclow_hot
+before, is 62.1 and 62.4 dB since the bias core runs in weak inversion
+(doc/failures.rst). The active current reaches 511 uA at ss_rclow_hot,
+where the specification's 600 uA row does not apply.
 
 The noise bench found no operating point at ss_rclow_cold, nor at the
 locked ss_cold corner, where no row asks for it. With a 10 GOhm shunt on
 every node it converges at both, and the figures at the other locked corners
-move by less than 0.001 uV. On this landing's design it gives 6.4 to 11.3 uV
-over the locked corners and 7.2 to 10.5 uV over the six crossed ones (signoff
-sim of the noise bench, schematic, an estimate from .noise), against the
-specification's 20 uV at 105 C.
+move by less than 0.001 uV. Before the bias change it gave 6.4 to 11.3 uV
+over the locked corners and 7.2 to 10.5 uV over the six crossed ones, and
+with the present bias 9.03 uV at tt (signoff sim of the noise bench,
+schematic, an estimate from .noise), against the specification's 20 uV at
+105 C. The startup, loop, noise, switch and ota1 benches were run at every
+crossed corner on the design before the bias change, and since then only
+as stated here. Their lowest figures there were the loop margins at
+ss_rclow_cold, 61.1 degrees for OTA1's differential loop and 65.7 degrees
+for OTA2's common-mode loop, against 60 and 45 degrees at the locked
+corners.
 
 ## What changed from the published design
 
@@ -274,7 +297,7 @@ build/layout. While working, `signoff sim signoff/chopmod.toml BENCH
 
 | bench | what it runs |
 |---|---|
-| convert | whole modulator at a DC input, 256 bits after RUN; sinc2 average (scripts/sinc2.tcl), supply current, x1 and x2 peaks, decision and chopper counts (scripts/decisions.tcl) |
+| convert | whole modulator at a DC input, 256 bits after RUN; sinc2 average (scripts/sinc2.tcl), supply current, x1 and x2 peaks, decision and chopper counts (scripts/decisions.tcl), step and phase checks (scripts/loopcheck.tcl) |
 | wake | enable at four clock phases, clock stopped in sleep, enable pulses of 100 and 300 ns, supply ramp; judged on output and summing-node common modes against final values that must themselves have settled over the last microsecond, states in range and RUN; decision and chopper counts over all cases |
 | startup | bias from zero current by EN and by supply ramps of 1 us and 1 ms, against an independent forced-on copy |
 | sleep | EN low with the clock running, after a conversion, entering sleep in phase 2 and 30 ns after a CLK rise |
