@@ -588,7 +588,9 @@ Counter, RUN and run2 latches of kit cells
   release at the third edge are unchanged (t_release 1.083 us at tt
   against 1.081 us, clockgen bench), and the conversion at tt and -0.7 FS
   then tracked within 0.148 %FS with no wrong decision, BIT change outside
-  the window or chopper fault (signoff sim).
+  the window or chopper fault (signoff sim). In the check run of this
+  landing no conversion at any corner, no wake case and no offset sample
+  had a chopper fault, a missing comparator pulse or a skipped phase 2.
 
 Chopper line raised by the flip-flop's master capacitor
   The phase check, new in the convert bench, counted 23 faults in a
@@ -600,4 +602,17 @@ Chopper line raised by the flip-flop's master capacitor
   the 10% level at which the phases are judged. The flip-flop now takes
   its toggle input from an inverter of its own (dq = not cq), which only
   the flip-flop loads.
+
+Residual offset over the limit again (open)
+  The check run of this landing read mean +- 3 sigma of -0.389 to +0.400 mV
+  over its 30 samples (sigma 0.131 mV), against +-0.3 mV, with no wrong
+  step, chopper fault or DAC-select fault in any sample. The same bench on
+  the new clock generator with the previous bias gave +-0.339 mV (sigma
+  0.113 mV, signoff sim), and the previous landing -0.289 mV (sigma 0.092
+  mV). The figures of the three runs for the same seeds are uncorrelated
+  (0.05 to 0.18), so any change of the netlist draws new mismatch
+  realizations, and a 3-sigma estimate from 30 samples scatters by about
+  13%. The design has no margin on this row. The cure lies in the drawn
+  first integrator, whose op-amp-side switches and input chopper set the
+  residual through their charge-injection mismatch; it has not been tried.
 

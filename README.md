@@ -14,22 +14,22 @@ and overload clearing.
 The whole modulator is simulated in transistors, and the benches read BIT
 itself where the decimator's flip-flop would sample it. In the check run of
 this landing's design all 25 conversions (five inputs from -0.7 to +0.7 FS at
-each of the five corners) tracked within 0.36% of full scale on the
-schematic, against the specification's 1%, with no comparator decision
-against the sign of x2 and no BIT change outside the decision window. The
-chopper flip-flop and the comparator's SR latch are now of the project's own
-devices, with keepers that the simulator cannot flip within one step; 24 of
-the 25 conversions had no chopper fault, and the one fault left, at tt and
--0.7 FS, is a cycle whose comparator clock did not rise. The reset counter
-and the RUN latches are still kit cells. Since the new latches, though, the
-wake bench no longer finds the common modes settled after wake-up at any
-corner in that check run, so wake_up, met before, is missed and pending.
-On this machine that check run took
-longer than CI's 120 minutes (see Results). The first integrator is drawn in
-Magic, clean in DRC and matched in LVS; its own configuration judges the
-drawn input switches and its area, and the whole modulator runs on its
-extraction by hand only. The sinc3 decimator and the real-number model are
-not built yet. signoff/pending lists every part and figure still open.
+each of the five corners) tracked within 0.26% of full scale on the
+schematic, against the specification's 1%. In every one of them no decision
+went against the sign of x2, BIT never changed outside the decision window,
+the choppers swapped exactly once a cycle, every x1 and x2 step matched the
+loop's difference equations within 1% of a DAC step, and no cycle broke the
+phase order. Every latch of the IP (the chopper flip-flop, the reset
+counter, run2, RUN and the comparator's SR latch) is of the project's own
+devices, with keepers that the simulator cannot flip within one step. The
+wake bench still does not find the common modes settled, because its tail
+allowance lies inside the cycle-to-cycle spread of the held common mode
+(doc/failures.rst), so wake_up stays missed and pending. The check took
+106 minutes on this machine. The first integrator is drawn in Magic,
+clean in DRC and matched in LVS; its own configuration judges the drawn
+input switches and its area, and the whole modulator runs on its extraction
+by hand only. The sinc3 decimator and the real-number model are not built
+yet. signoff/pending lists every part and figure still open.
 
 ## Block diagram
 
@@ -84,31 +84,32 @@ junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "This landing's check
-run" is .ci/run on a clean clone of commit 70540cf, the design landed here,
-on 8 cores; it took 126 minutes (see below). "signoff sim" marks
+run" is .ci/run on a clean clone of commit a6b7225, the design landed here,
+on 8 cores; it took 106 minutes (see below). "signoff sim" marks
 single-bench runs made after the change that they measure. Noise is an
 estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.111, ss_hot 0.075, ff_cold 0.148, ff_hot 0.330) | 0 to 0.354 %FS | 1 %FS | convert, this landing's check run |
-| wrong decisions and BIT changes outside the decision window, per conversion, every corner | 0 and 0 | 0, own rows at tt | convert, this landing's check run |
-| chopper faults per conversion (0 in the 20 conversions at the other corners) | 0, and 1 at -0.7 FS, missed | 0, own row at tt | convert, this landing's check run |
-| active supply current | 417.1 uA | 600 uA | convert, this landing's check run |
-| OTA1 dc gain in place, lower end of +-0.28 V per side (65.4 dB at ss_hot) | 70.8 dB | 60 dB | ota1, this landing's check run |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.111, ss_hot 0.063, ff_cold 0.148, ff_hot 0.257) | 0 to 0.172 %FS | 1 %FS | convert, this landing's check run |
+| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion, all 25 | 0 | 0, own rows | convert, this landing's check run |
+| wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, this landing's check run |
+| active supply current | 378.2 uA | 600 uA | convert, this landing's check run |
+| OTA1 dc gain in place, lower end of +-0.28 V per side (65.8 dB at ss_hot) | 69.9 dB | 60 dB | ota1, this landing's check run |
 | input-path on-resistance of the drawn first integrator, extracted (7.71 kOhm at ss_cold) | 2.05 kOhm | 10 kOhm, own row | integ1_switch, signoff run of the integ1 configuration |
-| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.11 us at ss_cold) | 1.08 us | 5 us | startup, this landing's check run |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.07 us at ss_hot) | 1.07 us | 5 us | startup, this landing's check run |
 | wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, this landing's check run |
-| sleep current, EN low, CLK running, worse of two entry points (2.25 uA at ff_hot) | 0.065 uA | 10 uA | sleep, this landing's check run |
+| sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, this landing's check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, this landing's check run |
-| phase margin, OTA1 differential loop (65.1 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, this landing's check run |
+| phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, this landing's check run |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, this landing's check run |
-| phase margin, OTA1 common-mode loop (72.6 deg at ss_cold) | 73.8 deg | 45 deg | loop, this landing's check run |
-| phase margin, OTA2 common-mode loop (70.0 deg at ss_cold) | 86.6 deg | 45 deg | loop, this landing's check run |
-| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.3 uV at ff_hot | 20 uV (stretch) | noise, this landing's check run |
-| clock phase gap and skew (4.10 and 2.93 ns at ff_cold) | 6.13 and 4.35 ns | 3 and 2 ns | clockgen, this landing's check run |
-| residual offset, 30 samples, mean and 3 sigma | -0.289 mV | +-0.3 mV | offset, this landing's check run |
-| offset samples with a wrong x1 step or a DAC-select fault | 1 of 30 (sample 30), missed | 0, own rows | offset, this landing's check run |
+| phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, this landing's check run |
+| phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, this landing's check run |
+| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, this landing's check run |
+| clock phase gap and skew (3.98 and 2.82 ns at ff_cold) | 6.11 and 4.25 ns | 3 and 2 ns | clockgen, this landing's check run |
+| residual offset, 30 samples, mean +- 3 sigma | -0.389 to +0.400 mV, missed | +-0.3 mV | offset, this landing's check run |
+| offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, this landing's check run |
+
 
 Each phase margin comes from a second-order fit of the closed-loop step,
 held to that of a second-order loop with the record's own overshoot where
@@ -165,25 +166,30 @@ measured in the previous session and cost about 20 CPU-minutes a conversion
 at tt and 70 at ff_cold, because its 28 sequential stages set the time step
 (doc/failures.rst).
 
-This landing's check run (.ci/run on a clean clone of 70540cf, 8 cores, no
-other load after its first minutes) took 126 minutes, past CI's 120, and
-ended SIGNOFF FAIL: wake_up read 1000 us (never settled) at every corner, and
-the pending list still held the tracking, offset, late-BIT and
-offset-chopper rows that it met. A conversion took about 22 CPU-minutes at
-tt and ss_hot, 26 at ss_cold, 25 at ff_hot and 33 at ff_cold; the wake runs
-10 to 14 minutes each, the 30 offset samples about 3 minutes each, the
-clockgen runs about 8 minutes each, and the integ1 configuration's ota1
-bench on the extraction, since replaced, about 13 CPU-minutes at each
-corner. The later commits replace that bench by the input-path bench (102
-seconds for all five corners), start the long benches first, and list the
-rows as that run found them. The wake bench's miss is listed in signoff/pending. The check of the landed commit was not
-run whole again for lack of time; by the figures above it needs about 115
-minutes on this machine, close to CI's limit.
+This landing's check run (.ci/run on a clean clone of a6b7225, 8 cores,
+with scratch runs of the crossed corners sharing the machine for its first
+15 minutes) took 106 minutes, inside CI's 120 but past the 60 that the
+clock generator's second revision aims at. It ended SIGNOFF FAIL, because
+the offset row, met before, was missed and not yet on the pending list, and
+three pending rows (chopper faults, and the offset bench's wrong steps and
+DAC-select faults) had nothing failing under them. The later commits list
+the offset row and take the three off. A conversion took 21 to 27 minutes of wall time with all
+8 cores busy (about 21 at ss_hot and ff_hot, 25 at ss_cold and ff_cold, 27
+at tt while the scratch runs shared the machine); a wake run 9 to 10
+minutes, an offset sample about 2, a clockgen run about 6 and an ota1 run 4
+to 5. The 25 conversions are about 600 of the check's roughly 840
+CPU-minutes, so the check's time follows the conversion's cost, which the
+second revision's budget puts at 8 CPU-minutes at tt.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
 in its last run, and counts chopper faults and DAC-select faults per
-sample (scripts/steps.tcl).
+sample (scripts/steps.tcl). The offset row, met at -0.289 mV in the
+previous landing's check run, is missed in this one (sigma 0.131 mV), and
+at +-0.339 mV with the previous bias (signoff sim). The per-sample figures
+of those runs are uncorrelated for the same seeds, so a changed netlist
+draws new mismatch realizations, and the design sits close enough to the
+limit that a new draw decides the row (signoff/pending).
 
 ## Layout
 
