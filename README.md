@@ -24,7 +24,9 @@ counter, run2, RUN and the comparator's SR latch) is of the project's own
 devices, with keepers that the simulator cannot flip within one step. The
 wake bench still does not find the common modes settled, because its tail
 allowance lies inside the cycle-to-cycle spread of the held common mode
-(doc/failures.rst), so wake_up stays missed and pending. The check took
+(doc/failures.rst), so wake_up stays missed and pending. The residual
+offset, met at -0.289 mV before, reaches +0.400 mV over the new mismatch
+draws of this netlist against +-0.3 mV, and is pending too. The check took
 106 minutes on this machine. The first integrator is drawn in Magic,
 clean in DRC and matched in LVS; its own configuration judges the drawn
 input switches and its area, and the whole modulator runs on its extraction
