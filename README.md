@@ -229,9 +229,9 @@ high resistors and capacitors at 1.98 V, cold and hot (ff_rchigh_cold,
 ff_rchigh_hot), and slow ones with low resistors and capacitors at 1.62 V,
 hot and cold (ss_rclow_hot, ss_rclow_cold).
 
-On this landing's design the sleep, comp and clockgen benches and one
-conversion at +0.7 FS were run once at each crossed corner, and the ota1
-bench at ff_hot_vmin and ss_rclow_hot (signoff sim, schematic):
+On this landing's design every short bench (startup, sleep, ota1, loop,
+comp, noise, clockgen and switch) and one conversion at +0.7 FS were run once
+at each crossed corner (signoff sim, schematic):
 
 | crossed corner | conversion at +0.7 FS | sleep | comparator | gap, skew |
 |---|---|---|---|---|
@@ -255,16 +255,14 @@ where the specification's 600 uA row does not apply.
 The noise bench found no operating point at ss_rclow_cold, nor at the
 locked ss_cold corner, where no row asks for it. With a 10 GOhm shunt on
 every node it converges at both, and the figures at the other locked corners
-move by less than 0.001 uV. Before the bias change it gave 6.4 to 11.3 uV
-over the locked corners and 7.2 to 10.5 uV over the six crossed ones, and
-with the present bias 9.03 uV at tt (signoff sim of the noise bench,
-schematic, an estimate from .noise), against the specification's 20 uV at
-105 C. The startup, loop, noise, switch and ota1 benches were run at every
-crossed corner on the design before the bias change, and since then only
-as stated here. Their lowest figures there were the loop margins at
-ss_rclow_cold, 61.1 degrees for OTA1's differential loop and 65.7 degrees
-for OTA2's common-mode loop, against 60 and 45 degrees at the locked
-corners.
+move by less than 0.001 uV.
+
+Every row of those benches is met at every crossed corner. The closest are
+OTA1's gain, 62.1 dB at ff_hot_vmin and 62.4 dB at ss_rclow_hot against
+60 dB, OTA1's differential phase margin, 61.7 degrees at ss_rclow_cold
+against 60, and the input-side switch, 7.77 kOhm at ss_rclow_cold against
+10 kOhm. OTA2's common-mode margin is at least 66.0 degrees, bias start-up
+at most 1.09 us, and the noise estimate from .noise 7.1 to 10.6 uV.
 
 ## What changed from the published design
 
