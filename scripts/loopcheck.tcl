@@ -1,4 +1,3 @@
-#!/usr/bin/env tclsh
 # integrator steps and clock phases of a whole-modulator run, against what the loop must never do
 
 source [file join [file dirname [file normalize [info script]]] record.tcl]
@@ -450,22 +449,4 @@ proc loopcheck::check {folder {report stderr}} {
     }
     return [dict create step_faults_x1 [dict get $fit step_faults_x1] \
         step_faults_x2 [dict get $fit step_faults_x2] phase_faults [dict get $timing phase_faults]]
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "loopcheck.tcl"} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "usage: loopcheck.tcl FOLDER (or SIGNOFF_DIR set)"
-        exit 2
-    }
-    if {[catch {loopcheck::check $folder} result]} {
-        puts stderr $result
-        exit 1
-    }
-    dict for {name value} $result {
-        puts "$name = $value"
-    }
 }

@@ -3,7 +3,6 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts loopcheck.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
-set script [file join [file dirname [file normalize [info script]]] .. scripts loopcheck.tcl]
 
 # rows of steps.txt from the loop equations at a dc input, with bit taken from the sign of
 # x2 (times sign) and chop toggling every cycle. A kick {x1|x2 k volts} adds to the step out
@@ -446,26 +445,20 @@ test loopcheck-phases-no-clock {a record in which clk never rises fails} -body {
     phase_faults $rows
 } -returnCodes error -match glob -result {loopcheck: the clock never rises}
 
-# the script as the signoff flow runs it, SIGNOFF_DIR set only when a folder is given for it:
-# exit code, stdout and stderr
-proc run_script {arguments {signoff ""}} {
-    set saved [array get ::env SIGNOFF_DIR]
-    unset -nocomplain ::env(SIGNOFF_DIR)
-    if {$signoff ne ""} {
-        set ::env(SIGNOFF_DIR) $signoff
-    }
-    set errors [makeFile "" stderr.txt]
-    set code [catch {exec [info nameofexecutable] $::script {*}$arguments 2> $errors} out]
+# the counts of one run folder as conversion.tcl takes them, with the fault lines written to
+# a file: {counts lines}
+proc check_folder {folder} {
+    set path [makeFile "" report.txt]
+    set report [open $path w]
+    set code [catch {loopcheck::check $folder $report} result]
+    close $report
     if {$code} {
-        set code [lindex $::errorCode 2]
-        regsub {\n?child process exited abnormally$} $out "" out
+        return -code error $result
     }
-    unset -nocomplain ::env(SIGNOFF_DIR)
-    array set ::env $saved
-    set fd [open $errors]
-    set message [string trim [read $fd]]
+    set fd [open $path]
+    set lines [split [string trim [read $fd]] \n]
     close $fd
-    list $code $out $message
+    list $result [llength [lsearch -all -glob $lines loopcheck:*]]
 }
 
 proc run_folder {steps phases} {
@@ -479,22 +472,15 @@ proc run_folder {steps phases} {
     return $folder
 }
 
-test loopcheck-script-clean {a clean run prints three zero counts} -body {
-    run_script [run_folder [loop_rows] [phase_rows 10]]
-} -result [list 0 "step_faults_x1 = 0\nstep_faults_x2 = 0\nphase_faults = 0" ""]
+test loopcheck-folder-clean {a clean run gives three zero counts and no fault line} -body {
+    check_folder [run_folder [loop_rows] [phase_rows 10]]
+} -result {{step_faults_x1 0 step_faults_x2 0 phase_faults 0} 0}
 
-test loopcheck-script-faults {faults are printed, and each is named on stderr} -body {
-    set folder [run_folder [loop_rows kicks [list [list x1 20 $kick3]]] [phase_rows 10 {{4 ch1 {}} {4 ch2 {}}}]]
-    lassign [run_script $folder] code out message
-    list $code $out [llength [split $message \n]]
-} -result [list 0 "step_faults_x1 = 1\nstep_faults_x2 = 0\nphase_faults = 1" 2]
+test loopcheck-folder-faults {each fault is counted and named on its own line} -body {
+    check_folder [run_folder [loop_rows kicks [list [list x1 20 $kick3]]] [phase_rows 10 {{4 ch1 {}} {4 ch2 {}}}]]
+} -result {{step_faults_x1 1 step_faults_x2 0 phase_faults 1} 2}
 
-test loopcheck-script-signoff-dir {with no argument the run folder comes from SIGNOFF_DIR} -body {
-    set folder [run_folder [loop_rows] [phase_rows 10]]
-    lindex [run_script {} $folder] 1
-} -result "step_faults_x1 = 0\nstep_faults_x2 = 0\nphase_faults = 0"
-
-test loopcheck-script-failures {a record that cannot be judged exits 1 and prints no figure} -body {
+test loopcheck-folder-failures {a missing, garbled or unjudgeable record fails} -body {
     set found {}
     set clean [loop_rows]
     set garbled [lreplace $clean 5 5 [lreplace [lindex $clean 5] 3 3 0.1x]]
@@ -516,14 +502,10 @@ test loopcheck-script-failures {a record that cannot be judged exits 1 and print
             $midlevel [phase_rows 10] $shifted [phase_rows 10] [lrange $clean 0 6] [phase_rows 10] \
             $same [phase_rows 10] [loop_rows g1 0.4] [phase_rows 10] $clean $back $clean $late \
             $clean [phase_rows 7]] {
-        lassign [run_script [run_folder $steps $phases]] code out message
-        lappend found [list $code [regexp {=|\d} $out] [string match loopcheck:* $message]]
+        set code [catch {check_folder [run_folder $steps $phases]} message]
+        lappend found [list $code [string match loopcheck:* $message]]
     }
     lsort -unique $found
-} -result {{1 0 1}}
-
-test loopcheck-script-usage {two arguments are refused} -body {
-    lrange [run_script {a b}] 0 1
-} -result {2 {}}
+} -result {{1 1}}
 
 cleanupTests
