@@ -554,8 +554,9 @@ Wake-up never judged settled in the check run (open)
   was wrong and no chopper faulted in those runs. The previous landings met
   wake_up with a 2 ns step limit, no bypass and the kit latches.
 
-  Case 0 at tt, rerun alone with the first integrator's common modes
-  written at every point, shows no tail. The held output common mode of
+  Case 0 at tt, rerun alone from the check run's deck with the first
+  integrator's common modes written at every point (scratch runs,
+  schematic), shows no tail. The held output common mode of
   OTA1 differs from cycle to cycle by 1 to 5 mV with the loop's state (898.8
   to 905.0 mV over the last ten cycles), and the summing nodes, which float
   on Ci in phase 1, follow it within 1 mV. The common-mode feedback swaps
@@ -594,17 +595,18 @@ Counter, RUN and run2 latches of kit cells
 
 Chopper line raised by the flip-flop's master capacitor
   The phase check, new in the convert bench, counted 23 faults in a
-  conversion at tt and +0.35 FS, all on ch2: a 0.2 V spike 283 ns after
+  conversion at tt and +0.35 FS (signoff sim, schematic), all on ch2: a 0.2 V spike 283 ns after
   CLK rose, when 'late' falls and the chopper flip-flop's master opens.
   The master's 72 fF then held the level of the last toggle, the opposite
   of its input ch2, and dumped that charge onto the chopper line, which a
   nor2_1 holds low. A spike this small turns on no switch, but it crosses
   the 10% level at which the phases are judged. The flip-flop now takes
   its toggle input from an inverter of its own (dq = not cq), which only
-  the flip-flop loads.
+  the flip-flop loads, and the same conversion counted no phase fault
+  (signoff sim).
 
 Residual offset over the limit again (open)
-  The check run of this landing read mean +- 3 sigma of -0.389 to +0.400 mV
+  The check run of this landing (schematic) read mean +- 3 sigma of -0.389 to +0.400 mV
   over its 30 samples (sigma 0.131 mV), against +-0.3 mV, with no wrong
   step, chopper fault or DAC-select fault in any sample. The same bench on
   the new clock generator with the previous bias gave +-0.339 mV (sigma
