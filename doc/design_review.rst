@@ -229,7 +229,9 @@ bench at tt. Its findings follow.
        comparator.sch, each storage node with a MIM capacitor and
        long-channel keepers that cannot carry it across half the supply
        within one 10 ns step at ff_cold. The RC delay lines stay, so the
-       second revision's inverter chains are not built.
+       second revision's inverter chains are not built; a second chain
+       generator was measured and not landed, because its conversions cost
+       more (L10).
      - convert's wrong_decisions, late_bit_changes, chopper_faults,
        step_faults_x1, step_faults_x2 and phase_faults rows at every
        corner; offset_wrong_steps, offset_chopper_faults and
@@ -243,8 +245,11 @@ bench at tt. Its findings follow.
        limit the step to 10 ns elsewhere (2 ns before) and turn bypass on:
        a conversion took about 22 to 26 CPU-minutes at tt, ss_hot and
        ss_cold and about 33 at ff_cold in this landing's check run, against
-       32 and up to 50 before. The budget of 8 is not met; the inverter-chain
-       generator did not lower the cost either (doc/failures.rst).
+       32 and up to 50 before. The budget of 8 is not met. Neither of two
+       inverter-chain generators lowered the cost: the second, with chains
+       in place of the RC lines alone, took 28.3 minutes of wall time for a
+       conversion at tt and +0.35 FS against 21.4 for the landed generator
+       run beside it (signoff sim, doc/failures.rst).
      - the check's time in the README.
    * - L11
      - The drawn first integrator is not judged where the specification

@@ -488,6 +488,45 @@ Inverter-chain clock generator too costly to simulate (not landed)
   on 8 cores. The first clock generator stays, and so do its latch flips in
   the chopper flip-flop and the forced step control.
 
+Inverter-chain delays tried again, still dearer than the RC lines (not landed)
+  A second try replaced only the six RC lines of the landed clock generator
+  with chains of delay units, and kept its kit gates and its five
+  flip-flops of own devices. A unit was an xschem leaf cell of four
+  inverters (0.42/1.8 nmos, 1.2/1.2 pmos, junction areas) and a fifth for
+  the inverted tap; alone in a chain a stage took 0.66 ns at ff_cold and
+  1.7 ns at ss_hot, with 10-90% edges of 0.6 to 1.6 ns (scratch runs of
+  the chain). Seven units (28 stages) gave g1, g2 and g3 at 4, 12 and 16
+  stages after g0, 'late' at 20 and the chopper's break-before-make copies
+  at 4. Measured (signoff sim, schematic, run together on this machine):
+
+  * clockgen bench: skew 2.85, 3.94, 4.49, 5.99 and 7.03 ns at ff_cold,
+    ff_hot, tt, ss_cold and ss_hot, gaps of 8.4 to 12.5 ns at tt and the
+    slow corners, 20 chopper swaps in 20 cycles, and a run current of 10.4
+    uA at ff_hot against 14.0 uA with the RC lines (no slow ramp through a
+    kit inverter). Its gaps at ff_cold and ff_hot read -14.7 and -11.5 ns,
+    an error of the bench: where one DAC-select wire carries a phase-2
+    part and then a late-phase-1 part, the bench splits the two at 25 ns
+    after CLK, and the chain's 'late' comes at 17 ns at ff_cold. Splitting
+    at the rise of ck1 instead is right for both generators, and waits
+    for the generator that needs it.
+  * Slowest edges at tt (a 3.2 us cut of the same bench, every gate input
+    of the generator and the switch lines it drives): ch1 and ch2 5.0 ns
+    (kit nor2_1 into the switch load), q3 4.0 ns and the run2 master 4.1 ns
+    behind it, ckc, ck1 and ck1d 2.3 to 2.5 ns (kit inv_1), the chain's tap
+    nodes 2.1 to 2.3 ns, the chain's inner nodes 1.3 ns. The 2 ns bound of
+    the second revision needs drivers of own devices for every line that
+    leaves the generator, not only the chains.
+  * A conversion at tt and +0.35 FS took 28.3 minutes of wall time, against
+    21.4 for the landed generator started 2.6 minutes later beside it, with
+    every count at zero in both and tracking within 0.31 and 0.09 %FS. The
+    fixed-step clockgen bench took 9 to 9.5 minutes against 6.2 to 6.6.
+
+  So the chains cost a third more per conversion here, as in the first try
+  (about 20 CPU-minutes a conversion at tt against a budget of 8), and the
+  check, already at 106 of CI's 120 minutes, would not finish. The RC
+  lines stay until the step count that a chain's 20 sequential stages
+  force after each clock edge is brought down.
+
 Integrator steps read through the trapezoidal rule's ringing
   In the same cut runs a fit of every x1 and x2 step to the loop's
   difference equations gave g1 = 0.1996 and g2 = 0.502, but with the
@@ -614,7 +653,12 @@ Residual offset over the limit again (open)
   mV). The figures of the three runs for the same seeds are uncorrelated
   (0.05 to 0.18), so any change of the netlist draws new mismatch
   realizations, and a 3-sigma estimate from 30 samples scatters by about
-  13%. The design has no margin on this row. The cure lies in the drawn
-  first integrator, whose op-amp-side switches and input chopper set the
-  residual through their charge-injection mismatch; it has not been tried.
+  13%. The design has no margin on this row. The plan budgets the
+  residual to the charge-injection mismatch of the op-amp-side switches
+  and the input chopper, but a hand estimate gives them far less: a 1/0.15
+  nmos at a volt of overdrive holds about 1.3 fC, the kit's mismatch model
+  gives its threshold a sigma of about 9 mV (3.36 mV um over the root of
+  its area), and half of the difference of two such switches on 2 pF of
+  Cs1 is about 4 uV.
+  The source of the 0.13 mV sigma has not been traced.
 

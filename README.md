@@ -163,10 +163,17 @@ select may rise while the choppers swap, because in phase 1 it only charges
 the reference capacitors, whose op-amp side sits at VCMI through ck1.
 
 The second revision of the clock generator (inverter-chain delays, every
-latch of own devices) is not built: a first inverter-chain generator was
-measured in the previous session and cost about 20 CPU-minutes a conversion
-at tt and 70 at ff_cold, because its 28 sequential stages set the time step
-(doc/failures.rst).
+latch of own devices) is built only in part: every latch is of own devices,
+but the delays are still RC lines. Two inverter-chain generators were
+built and measured and neither landed (doc/failures.rst). The first cost
+about 20 CPU-minutes a conversion at tt and 70 at ff_cold. The second put
+delay units of four long-channel inverters in place of the RC lines alone.
+In a signoff sim of a conversion at tt and +0.35 FS it took 28.3 minutes
+of wall time, against 21.4 for the landed generator run beside it, with
+every count at zero in both. Its slowest edges at tt come from the kit
+gates that drive the switch lines (5.0 ns on ch1 and ch2), not from the
+chains. After each clock edge, 20 chain stages switch one after another,
+and the time steps they force cost more than the RC lines' slow ramps.
 
 This landing's check run (.ci/run on a clean clone of a6b7225, 8 cores,
 with scratch runs of the crossed corners sharing the machine for its first
