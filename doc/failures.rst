@@ -520,6 +520,11 @@ Inverter-chain delays tried again, still dearer than the RC lines (not landed)
     21.4 for the landed generator started 2.6 minutes later beside it, with
     every count at zero in both and tracking within 0.31 and 0.09 %FS. The
     fixed-step clockgen bench took 9 to 9.5 minutes against 6.2 to 6.6.
+    Alone, with the convert bench's step control and the clockgen bench's
+    sources over 6.1 us at tt (scratch runs), the chain generator took
+    4,550 accepted time points and 21,102 iterations against 3,896 and
+    17,216 for the RC one: 17% more points, 23% more iterations, and more
+    devices to evaluate at each.
 
   So the chains cost a third more per conversion here, as in the first try
   (about 20 CPU-minutes a conversion at tt against a budget of 8), and the
