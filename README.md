@@ -175,14 +175,21 @@ gates that drive the switch lines (5.0 ns on ch1 and ch2), not from the
 chains. After each clock edge, 20 chain stages switch one after another,
 and the time steps they force cost more than the RC lines' slow ramps.
 
-This landing's check run (.ci/run on a clean clone of a6b7225, 8 cores,
-with scratch runs of the crossed corners sharing the machine for its first
-15 minutes) took 106 minutes, inside CI's 120 but past the 60 that the
-clock generator's second revision aims at. It ended SIGNOFF FAIL, because
-the offset row, met before, was missed and not yet on the pending list, and
-three pending rows (chopper faults, and the offset bench's wrong steps and
-DAC-select faults) had nothing failing under them. The later commits list
-the offset row and take the three off. A conversion took 21 to 27 minutes of wall time with all
+This landing's check run (.ci/run on a clean clone of 952e828, 8 cores)
+ended SIGNOFF OPEN, with every failing row on the pending list and every
+figure equal to that of the earlier run of a6b7225 described next. It took
+124.2 minutes, past CI's 120. Two scratch runs of the clock generators
+(about 64 CPU-minutes) shared the machine for its first hour, and every
+bench ran slower than in the earlier run even after they had ended: a wake
+run took 11 to 14 minutes against 9 to 10, and a clockgen run 7.5 to 8
+against about 6. The earlier check run (.ci/run on a clean clone of
+a6b7225, with scratch runs of the crossed corners sharing the machine for
+its first 15 minutes) took 106 minutes, inside CI's 120 but past the 60
+that the clock generator's second revision aims at. It ended SIGNOFF FAIL,
+because the offset row, met before, was missed and not yet on the pending
+list, and three pending rows (chopper faults, and the offset bench's wrong
+steps and DAC-select faults) had nothing failing under them; the commits
+after it list the offset row and take the three off. In that run a conversion took 21 to 27 minutes of wall time with all
 8 cores busy (about 21 at ss_hot and ff_hot, 25 at ss_cold and ff_cold, 27
 at tt while the scratch runs shared the machine); a wake run 9 to 10
 minutes, an offset sample about 2, a clockgen run about 6 and an ota1 run 4
