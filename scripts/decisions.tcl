@@ -98,13 +98,7 @@ proc decisions::count {path} {
     variable hold
     variable swap
     lassign [read_record $path] times ckc bit x2 chop
-    set rail 0.0
-    foreach level $ckc {
-        set rail [expr {max($rail, $level)}]
-    }
-    if {$rail < 0.5} {
-        error "decisions: the comparator clock never rises in $path"
-    }
+    set rail [record::rail $ckc "decisions: the comparator clock never rises in $path"]
     # the comparator starts to evaluate early on a slow clock edge, so its
     # window opens and closes at a tenth of the rail
     set half [expr {$rail / 2.0}]

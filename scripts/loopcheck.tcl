@@ -382,13 +382,7 @@ proc loopcheck::phases {waves} {
     variable high
     variable least
     set times [dict get $waves times]
-    set supply 0.0
-    foreach level [dict get $waves clk] {
-        set supply [expr {max($supply, $level)}]
-    }
-    if {$supply < 0.5} {
-        error "loopcheck: the clock never rises"
-    }
+    set supply [record::rail [dict get $waves clk] "loopcheck: the clock never rises"]
     set starts {}
     foreach pulse [pulses $times [dict get $waves clk] [expr {$supply / 2.0}] $supply] {
         if {[lindex $pulse 0] > -Inf} {

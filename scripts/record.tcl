@@ -7,6 +7,18 @@ proc record::number {text} {
     expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
 }
 
+# the highest of a signal's levels; a signal that never reaches half a volt fails with the message
+proc record::rail {levels message} {
+    set rail 0.0
+    foreach level $levels {
+        set rail [expr {max($rail, $level)}]
+    }
+    if {$rail < 0.5} {
+        error $message
+    }
+    return $rail
+}
+
 # rows of exactly the given number of numeric fields
 proc record::read_rows {path columns who} {
     if {![file readable $path]} {

@@ -58,13 +58,11 @@ proc steps::read_switching {path} {
 proc steps::judge {cycles} {
     variable gain
     variable tolerance
-    set rail 0.0
+    set levels {}
     foreach cycle $cycles {
-        set rail [expr {max($rail, [dict get $cycle run])}]
+        lappend levels [dict get $cycle run]
     }
-    if {$rail < 0.5} {
-        error "steps: run never rises"
-    }
+    set rail [record::rail $levels "steps: run never rises"]
     set half [expr {$rail / 2.0}]
 
     set judged 0
@@ -105,13 +103,7 @@ proc steps::judge {cycles} {
 proc steps::switching {waves start stop} {
     variable swap
     set times [dict get $waves times]
-    set rail 0.0
-    foreach level [dict get $waves clk] {
-        set rail [expr {max($rail, $level)}]
-    }
-    if {$rail < 0.5} {
-        error "steps: the clock never rises"
-    }
+    set rail [record::rail [dict get $waves clk] "steps: the clock never rises"]
     set half [expr {$rail / 2.0}]
 
     set rises {}
