@@ -4,7 +4,7 @@ CONFIG := signoff/chopmod.toml
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist layout extract picture test convert check clean
+.PHONY: all netlist layout extract picture test convert check reference clean
 
 all: netlist
 
@@ -35,6 +35,11 @@ convert: netlist
 
 check: netlist layout
 	tclsh scripts/check.tcl
+
+# outside the check, after a change of the clock generator, a latch or a step setting: the
+# convert deck cut at its 64th bit with the benches' step control and with a 0.1 ns limit
+reference: netlist
+	tclsh scripts/reference.tcl
 
 clean:
 	rm -rf build

@@ -92,20 +92,13 @@ proc decisions::value_at {times values t} {
 
 # counts of decisions, wrong decisions, bit changes outside the decision windows, and chopper
 # swaps that are missing from a cycle or fall outside the time after its decision
-proc decisions::count {path} {
-    variable lead
-    variable floor
+# decision windows, from each rise of the comparator clock to its fall plus the hold time; the
+# comparator starts to evaluate early on a slow clock edge, so a window opens and closes at a
+# tenth of the rail
+proc decisions::windows {times ckc rail path} {
     variable hold
-    variable swap
-    lassign [read_record $path] times ckc bit x2 chop
-    set rail [record::rail $ckc "decisions: the comparator clock never rises in $path"]
-    # the comparator starts to evaluate early on a slow clock edge, so its
-    # window opens and closes at a tenth of the rail
-    set half [expr {$rail / 2.0}]
     set rises [crossings $times $ckc [expr {$rail / 10.0}] rise]
     set falls [crossings $times $ckc [expr {$rail / 10.0}] fall]
-
-    # windows from each rise to its fall plus the hold time
     set windows {}
     foreach rise $rises {
         set fall {}
@@ -123,18 +116,47 @@ proc decisions::count {path} {
     if {[llength $windows] == 0} {
         error "decisions: no whole comparator pulse in $path"
     }
+    return $windows
+}
 
+# the decisions whose windows lie wholly inside the record: for each, x2 taken the lead time
+# before its window opens and the bit as the window closes (1 or 0)
+proc decisions::states {times bit x2 half windows} {
+    variable lead
     set end [lindex $times end]
-    set judged 0
-    set wrong 0
+    set taken {}
     foreach window $windows {
         lassign $window start stop
         if {$stop > $end} {
             break
         }
-        incr judged
         set state [value_at $times $x2 [expr {$start - $lead}]]
-        set decision [expr {[value_at $times $bit $stop] > $half}]
+        lappend taken [list $state [expr {[value_at $times $bit $stop] > $half}]]
+    }
+    return $taken
+}
+
+# the same, from a record on disk
+proc decisions::taken {path} {
+    lassign [read_record $path] times ckc bit x2 chop
+    set rail [record::rail $ckc "decisions: the comparator clock never rises in $path"]
+    return [states $times $bit $x2 [expr {$rail / 2.0}] [windows $times $ckc $rail $path]]
+}
+
+proc decisions::count {path} {
+    variable floor
+    variable swap
+    lassign [read_record $path] times ckc bit x2 chop
+    set rail [record::rail $ckc "decisions: the comparator clock never rises in $path"]
+    set half [expr {$rail / 2.0}]
+    set windows [windows $times $ckc $rail $path]
+
+    set end [lindex $times end]
+    set taken [states $times $bit $x2 $half $windows]
+    set judged [llength $taken]
+    set wrong 0
+    foreach pair $taken {
+        lassign $pair state decision
         if {abs($state) > $floor && $decision != ($state > 0)} {
             incr wrong
         }

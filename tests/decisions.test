@@ -54,6 +54,11 @@ test decisions-right {decisions that follow the sign of x2} -body {
     decisions::count $path
 } -result {decisions 4 wrong_decisions 0 late_bit_changes 0 chopper_faults 0}
 
+test decisions-taken {each decision as x2 before its window and the bit after it} -body {
+    set path [write_record taken.txt [record {0.2 -0.1 0.05 -0.3} {1 0 0 1}]]
+    decisions::taken $path
+} -result {{0.2 1} {-0.1 0} {0.05 0} {-0.3 1}}
+
 test decisions-swapped {a comparator wired the wrong way round is wrong every time} -body {
     set path [write_record swapped.txt [record {0.2 -0.1 0.05 -0.3} {0 1 0 1}]]
     decisions::count $path
