@@ -166,7 +166,7 @@ if {[info exists argv0] && [file tail $argv0] eq "reference.tcl"} {
             puts stderr "reference: post needs SIGNOFF_DIR"
             exit 2
         }
-        if {[catch {post $env(SIGNOFF_DIR)} counts]} {
+        if {[catch {reference::post $env(SIGNOFF_DIR)} counts]} {
             puts stderr $counts
             exit 1
         }
