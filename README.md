@@ -311,7 +311,21 @@ The tests that continuous integration runs (measurement tests, then
 `make netlist` builds every leaf netlist from its schematic into
 build/xschem, and `make layout` draws the first integrator into
 build/layout. While working, `signoff sim signoff/chopmod.toml BENCH
---corner tt` runs one bench at one corner.
+--corner tt` runs one bench at one corner. `make reference`, outside the
+check, runs the convert deck cut at its 64th bit twice at tt, ss_cold and
+ff_cold, once with the benches' step control and once with a 0.1 ns step
+limit (benches/reference.toml, decks written into build/reference by
+scripts/reference.tcl), and prints each run's counts and how many
+decisions of each pair agree; `tclsh scripts/reference.tcl compare` judges
+the runs again without simulating. Its first run (on this landing's
+design, +0.35 FS, six runs side by side, about 7 to 8 minutes of wall time
+for each cut run with the benches' settings and 42 to 45 with the 0.1 ns
+limit) ended with a miss: every run passed the step, phase and decision
+checks with every count at zero, but the bits agreed over only the first
+35 decisions at tt and 38 at ff_cold before differing on an |x2| of 5 mV or
+more, and at ss_cold the two runs took the first decision after reset
+(x2 = 0) differently, so nothing was compared. Why the bits part there is
+not traced; the benches' step settings are not yet shown right by it.
 
 ## Benches
 
