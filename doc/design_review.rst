@@ -278,6 +278,13 @@ bench at tt. Its findings follow.
        against 56.3 and 57.4 dB (signoff sim of the ota1 bench).
      - ota1 bench at benches/crossed.toml's corners, by hand; ota1_gain
        row at the locked corners.
+   * - L14
+     - Conversion figures need a source of at most 1 kOhm per side; no
+       document said so.
+     - serious
+     - Ports table states it, with 2 pF switched each phase; the diagram
+       labels the source's 1k.
+     - convert bench, 1 kOhm per side.
    * - D1
      - 20 fF on a latch node does not make ngspice reject a flip.
      - serious

@@ -36,9 +36,9 @@ yet. signoff/pending lists every part and figure still open.
 ## Block diagram
 
 ```
- INP,INN ─[1k]─► integ1 ──x1──► integ2 ──x2──► comparator ──► BIT
-                   ▲              ▲                 ▲
-  VREF ────────────┴── da, db ────┘                 │ ckc
+ INP,INN ─[source 1k]─► integ1 ──x1──► integ2 ──x2──► comparator ──► BIT
+                          ▲              ▲                 ▲
+  VREF ───────────────────┴── da, db ────┘                 │ ckc
   CLK, EN, CLR ──► clockgen ── ck1 ck1d ck2 ck2d ch1 ch2 ckc da db rst ──► RUN
   EN ──────────► bias ── vbn vbnc vbp vbpc VCMI VOCM READY
 ```
@@ -72,7 +72,7 @@ rises, so the SR latch holds BIT well before the choppers swap.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | input | 0.9 V reference from the board |
-| INP, INN | input | differential input, common mode 0.9 V |
+| INP, INN | input | differential input, common mode 0.9 V, from a source of at most 1 kOhm per side; each input is switched onto 2 pF in every phase |
 | CLK | input | 2 MHz, 50% duty |
 | EN | input | high converts; low powers down and stops the clock generator |
 | CLR | input | high at a CLK rising edge resets both integrators for one cycle |
