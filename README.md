@@ -26,9 +26,9 @@ wake bench still does not find the common modes settled, because its tail
 allowance lies inside the cycle-to-cycle spread of the held common mode
 (doc/failures.rst), so wake_up stays missed and pending. The residual
 offset, met at -0.289 mV before, reaches +0.400 mV over the new mismatch
-draws of this netlist against +-0.3 mV, and is pending too. The check took
-106 minutes on this machine. The first integrator is drawn in Magic,
-clean in DRC and matched in LVS; its own configuration judges the drawn
+draws of this netlist against +-0.3 mV, and is pending too. The latest check
+run (of 3ee4bef) took 38.2 minutes on 8 cores. The first integrator is
+drawn in Magic, clean in DRC and matched in LVS; its own configuration judges the drawn
 input switches and its area, and the whole modulator runs on its extraction
 by hand only. The sinc3 decimator and the real-number model are not built
 yet. signoff/pending lists every part and figure still open.
@@ -87,7 +87,8 @@ level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "This landing's check
 run" is .ci/run on a clean clone of commit a6b7225, the design landed here,
-on 8 cores; it took 106 minutes (see below). "signoff sim" marks
+on 8 cores. The check run of 3ee4bef, with the same design, gave the same
+figures (see below). "signoff sim" marks
 single-bench runs made after the change that they measure. Noise is an
 estimate from .noise.
 
@@ -196,6 +197,18 @@ minutes, an offset sample about 2, a clockgen run about 6 and an ota1 run 4
 to 5. The 25 conversions are about 600 of the check's roughly 840
 CPU-minutes, so the check's time follows the conversion's cost, which the
 second revision's budget puts at 8 CPU-minutes at tt.
+
+The latest check run (.ci/run on a clean clone of 3ee4bef, 8 cores, empty
+HOME, nothing else running) ended SIGNOFF OPEN, with every figure equal to
+the a6b7225 run and every count at zero in all 25 conversions. It took 38.2
+minutes. By the time stamps of its files, a conversion took
+8.7 to 10.5 minutes of wall time on one ngspice thread, with eight runs
+side by side: 8.7 to 9.7 at tt, against the budget of 8 CPU-minutes, and
+up to 10.5 at ff_cold. The longest wake case took 4.6 minutes, the longest
+clockgen run 2.5, and each offset sample under 1. The design and the
+benches are those of the earlier runs; why this run was about three times
+faster was not traced. A machine as slow as the earlier ones would bring
+the check back near CI's 120 minutes.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
