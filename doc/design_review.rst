@@ -240,8 +240,9 @@ bench at tt. Its findings follow.
      - A conversion costs 16 to 24 CPU-minutes and the check 100 to 110 of
        CI's 120 minutes.
      - serious
-     - Partly mended. The whole-modulator benches keep trtol = 3 and
-       breakpoints every 2 ns from 8 to 72 ns after each CLK rise, but
+     - Partly mended. The whole-modulator benches keep breakpoints every
+       2 ns from 8 to 72 ns after each CLK rise (trtol = 3 then, 2 since
+       L15, about 15% dearer at tt), but
        limit the step to 10 ns elsewhere (2 ns before) and turn bypass on:
        a conversion took about 22 to 26 CPU-minutes at tt, ss_hot and
        ss_cold and about 33 at ff_cold in this landing's check run, against
@@ -285,6 +286,17 @@ bench at tt. Its findings follow.
      - Ports table states it, with 2 pF switched each phase; the diagram
        labels the source's 1k.
      - convert bench, 1 kOhm per side.
+   * - L15
+     - At the crossed corner ff_rchigh_cold a conversion made 2 wrong
+       decisions on x2 of +20 and +12 mV; alone under the benches' step
+       control the comparator decided up to 83 of 240 inputs of 5 to 20 mV
+       wrong at ff.
+     - serious
+     - The trapezoidal rule took the StrongARM's regeneration in steps
+       longer than its time constant. trtol = 2 in spice/step_control.spice:
+       none wrong at 5 mV and above at any locked or crossed corner.
+     - step_control_decisions row (comp_steps bench) at every corner; the
+       crossed corners by hand.
    * - D1
      - 20 fF on a latch node does not make ngspice reject a flip.
      - serious
@@ -300,16 +312,18 @@ bench at tt. Its findings follow.
      - serious
      - The convert bench checks every x1 and x2 step against the
        difference equations, fitted over the run, and counts the cycles
-       whose phases break their order (scripts/loopcheck.tcl). The
-       bit-for-bit comparison with a fine run (make reference) is not
-       built.
-     - step_faults_x1, step_faults_x2 and phase_faults rows.
+       whose phases break their order (scripts/loopcheck.tcl). make
+       reference compares the bits of a 0.1 ns run only up to the first
+       decision whose |x2| is under 5 mV.
+     - step_faults_x1, step_faults_x2 and phase_faults rows; make
+       reference by hand, its runs in the README.
    * - D3
      - The reference runs do not fit the check.
      - serious
-     - Not built in this landing; the reference runs were started on the
-       inverter-chain generator and stopped unfinished.
-     - none yet.
+     - make reference runs outside the check, cut at the 64th decision:
+       its second run took 16 to 17 minutes of wall time for each 0.1 ns
+       run, six runs side by side.
+     - the README's record of its runs.
    * - D4
      - A current-starved delay stalls in sleep.
      - serious

@@ -667,3 +667,52 @@ Residual offset over the limit again (open)
   Cs1 is about 4 uV.
   The source of the 0.13 mV sigma has not been traced.
 
+
+Comparator turned the wrong way by the trapezoidal rule at ff
+  At the crossed corner ff_rchigh_cold (fast transistors, high resistors and
+  capacitors, -40 C, 1.98 V) the conversion at +0.7 FS made 2 wrong
+  decisions, on x2 of +20.2 and +11.7 mV (signoff sim of benches/crossed.toml,
+  rerun this session with the same result). The comparator bench finds
+  0.03 mV of offset there. The record of the first shows x2 steady at +20 mV
+  through the decision and BIT falling within 1 ns of ckc rising. Changing
+  the run in any way (another saved node, one more source) changed the
+  trajectory, so the decision could not be watched again inside the loop.
+  The comparator alone could. A scratch copy of the bench under the
+  whole-modulator benches' step control, its clock edge moved in 25 ps
+  steps over one 2 ns interval of the breakpoint grid, decided 11 to 15 of
+  80 inputs of +-10 and +-20 mV wrong at ff_cold and ff_hot and at
+  ff_rchigh_cold, and none at tt, ss_cold or ss_hot. With time points every
+  10 ps across the decision it decided every input right, down to 1 mV.
+  The wrong decisions came where the decision fell late in a 2 ns interval,
+  after the steps had grown past the StrongARM's regeneration time constant
+  (tens of ps at ff). The trapezoidal rule then turns that unstable mode's
+  sign from step to step, and ngspice keeps the step. The locked fast
+  corners made no wrong decision in the check runs only because their
+  comparator clock rose early in an interval.
+
+  Alone at ff_hot (scratch runs), over 80 phases each at +-10 and +-20 mV,
+  and again at +-1 and +-2 mV:
+
+  ========================  ====================  =====================  ==================
+  step control              wrong of 160, ff_hot  at 1 and 2 mV, ff_hot  CPU at tt, convert
+  ========================  ====================  =====================  ==================
+  trtol = 3 (before)        30                    75 of 160              443 s
+  breakpoints every 0.5 ns  0                     34 of 160              not run
+  trtol = 2                 0                     2 of 160               508 s
+  trtol = 1                 0                     0                      608 s
+  method = gear, trtol = 3  0                     0 (8 at ss_hot)        622 s
+  reltol = 1e-4             0                     0                      878 s
+  ========================  ====================  =====================  ==================
+
+  The CPU times are of one whole conversion at tt and +0.35 FS each, five
+  run side by side on this machine; all five made no wrong decision and
+  met every count. The benches now use trtol = 2. Its conversion at
+  ff_rchigh_cold and +0.7 FS made no wrong decision. The comp_steps bench
+  keeps the proof in the check: the comparator alone under
+  spice/step_control.spice, its clock moved over 80 phases of the grid at
+  +-20, +-10, +-5 and +-1 mV, with a row of the project's own (no wrong
+  decision at 5 mV and above) at every corner. Under trtol = 3 that bench
+  gives 57 and 83 wrong of 240 at ff_cold and ff_hot. Under trtol = 2 it
+  gives none at any locked or crossed corner, and 1 to 4 of 80 at 1 mV at
+  the fast ones. At 1 mV a decision is close to a coin toss for the
+  circuit too (design review D2).

@@ -104,6 +104,7 @@ estimate from .noise.
 | wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, this landing's check run |
 | sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, this landing's check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, this landing's check run |
+| comparator alone under the benches' step control, wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 at tt and the slow corners, 4 and 1 of 80 at ff_cold and ff_hot) | 0 | 0, own row | comp_steps, signoff sim at each corner |
 | phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, this landing's check run |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, this landing's check run |
 | phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, this landing's check run |
@@ -145,10 +146,17 @@ whose current at ff_cold cannot carry it across half the supply within one
 counter, run2 and RUN are flip-flops of the same cell. The convert, wake
 and offset benches force time points every 2 ns from 8 to 72 ns after each
 CLK rise, where the comparator decides and the choppers swap at every corner,
-with trtol = 3, and elsewhere let ngspice choose its steps up to 10 ns, with
+with trtol = 2, and elsewhere let ngspice choose its steps up to 10 ns, with
 bypass on. The old setting, a 2 ns limit everywhere, spent about 40% of its
 points in the quiet part of each cycle (doc/failures.rst). These settings live in
-spice/step_control.spice.
+spice/step_control.spice. Under trtol = 3, used until this change, the
+trapezoidal rule took the StrongARM's regeneration at ff in steps longer
+than its time constant and could turn it the wrong way: a conversion at a
+crossed corner made 2 wrong decisions, and the comparator alone, with its
+clock moved over the breakpoint grid, decided up to 83 of 240 inputs of
+5 to 20 mV wrong at ff_hot. The comp_steps bench runs that comparator alone
+under the benches' step control at every corner in the check, and its row
+allows no wrong decision at 5 mV and above.
 
 The convert bench also checks every x1 and x2 step against the loop's
 difference equations (scripts/loopcheck.tcl). Over the run it fits
@@ -258,26 +266,33 @@ hot and cold (ss_rclow_hot, ss_rclow_cold).
 
 On this landing's design every short bench (startup, sleep, ota1, loop,
 comp, noise, clockgen and switch) and one conversion at +0.7 FS were run once
-at each crossed corner (signoff sim, schematic):
+at each crossed corner (signoff sim, schematic). The conversions were run
+again after the change of the step control to trtol = 2, with the comp_steps
+bench; the table gives those runs:
 
 | crossed corner | conversion at +0.7 FS | sleep | comparator | gap, skew |
 |---|---|---|---|---|
-| ss_cold_vmax | 0.136 %FS | 0.14 uA | 1.06 ns | 7.39, 5.03 ns |
-| ff_hot_vmin | 0.051 %FS | 2.19 uA | 1.10 ns | 5.09, 3.62 ns |
-| ff_rchigh_cold | 0.160 %FS, 2 wrong decisions, missed | 0.14 uA | 0.77 ns | 6.89, 4.69 ns |
-| ff_rchigh_hot | 0.233 %FS | 4.20 uA | 0.79 ns | 7.50, 5.27 ns |
-| ss_rclow_hot | 0.039 %FS | 0.24 uA | 1.58 ns | 5.35, 4.01 ns |
+| ss_cold_vmax | 0.111 %FS | 0.14 uA | 1.06 ns | 7.39, 5.03 ns |
+| ff_hot_vmin | 0.039 %FS | 2.19 uA | 1.10 ns | 5.09, 3.62 ns |
+| ff_rchigh_cold | 0.148 %FS | 0.14 uA | 0.77 ns | 6.89, 4.69 ns |
+| ff_rchigh_hot | 0.220 %FS | 4.20 uA | 0.79 ns | 7.50, 5.27 ns |
+| ss_rclow_hot | 0.051 %FS | 0.24 uA | 1.58 ns | 5.35, 4.01 ns |
 | ss_rclow_cold | 0.010 %FS | 0.13 uA | 2.08 ns | 5.97, 4.32 ns |
 
-Every conversion made no BIT change outside the decision window, no
-chopper fault, no step off the difference equations and no phase fault,
-and every clock generator run swapped the choppers 20 times in 20 cycles.
-At ff_rchigh_cold two decisions went against x2 at +20 and +12 mV, although
-the comparator bench finds 0.03 mV of offset at that corner; the cause is
-not traced. OTA1's gain, 56.3 and 57.4 dB at ff_hot_vmin and ss_rclow_hot
-before, is 62.1 and 62.4 dB since the bias core runs in weak inversion
-(doc/failures.rst). The active current reaches 511 uA at ss_rclow_hot,
-where the specification's 600 uA row does not apply.
+Every conversion made no wrong decision, no BIT change outside the decision
+window, no chopper fault, no step off the difference equations and no phase
+fault, and every clock generator run swapped the choppers 20 times in 20
+cycles. The comp_steps bench found no wrong decision at 5 mV and above at any
+crossed corner, and 4 and 1 of 80 at 1 mV at ff_rchigh_cold and
+ff_rchigh_hot. Under the earlier trtol = 3 the conversion at ff_rchigh_cold
+made two decisions against x2 at +20 and +12 mV (0.160 %FS), although the
+comparator bench finds 0.03 mV of offset there: the trapezoidal rule had
+taken the StrongARM's regeneration in steps longer than its time constant
+(doc/failures.rst). The other five conversions under trtol = 3 gave 0.010 to
+0.233 %FS with every count at zero. OTA1's gain, 56.3 and 57.4 dB at
+ff_hot_vmin and ss_rclow_hot before, is 62.1 and 62.4 dB since the bias core
+runs in weak inversion (doc/failures.rst). The active current reaches 511 uA
+at ss_rclow_hot, where the specification's 600 uA row does not apply.
 
 The noise bench found no operating point at ss_rclow_cold, nor at the
 locked ss_cold corner, where no row asks for it. With a 10 GOhm shunt on
@@ -339,6 +354,17 @@ checks with every count at zero, but the bits agreed over only the first
 more, and at ss_cold the two runs took the first decision after reset
 (x2 = 0) differently, so nothing was compared. Why the bits part there is
 not traced; the benches' step settings are not yet shown right by it.
+Its second run, after the change to trtol = 2 (same input, six runs side by
+side with one conversion beside them, about 2.7 minutes of wall time for each
+cut run with the benches' settings and 16 to 17 with the 0.1 ns limit), ended
+with exit 1 again. Every run with the benches' settings passed every count at
+all three corners. At ss_cold the bits agreed over the first 35 decisions, up
+to one whose |x2| was under 5 mV, which is what the comparison asks. At tt
+and ff_cold the two runs took the first decision after reset (x2 = 0)
+differently, so nothing was compared. The 0.1 ns run at ff_cold put one x1
+step 1.22% of a DAC step off its fit, past the check's 1%, where the run with
+the benches' settings stayed within 0.18%: the fine run is not the more
+accurate one for the step check.
 
 ## Benches
 
@@ -352,6 +378,7 @@ not traced; the benches' step settings are not yet shown right by it.
 | offset | first integrator with bias and clock generator, input shorted, drift over 16 chopping periods; x1 step, chopper and DAC-select checks of every cycle (scripts/steps.tcl) |
 | loop | both integrators held in each phase and chop state, charge steps through kit capacitors, phase margin by a second-order fit (scripts/phase_margin.tcl) |
 | comp | comparator at +-1 mV on a 4 ns clock pulse, with the SR latch flipping each decision |
+| comp_steps | comparator alone under the whole-modulator benches' step control, its clock 25 ps later each cycle so that 80 cycles cover one 2 ns interval of the breakpoint grid, at +-20, +-10, +-5 and +-1 mV; decisions against the input's sign (scripts/comp_steps.tcl) |
 | noise | .noise estimate of the differential charge on both sampling capacitors in each phase, kT/C and OTA1 shares |
 | clockgen | phase gaps, skews, chopper and DAC-select timing, wake, CLR and sleep of the clock generator |
 | switch | on-resistance of each switch type over the voltage it passes |
