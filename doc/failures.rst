@@ -665,7 +665,12 @@ Residual offset over the limit again (open)
   gives its threshold a sigma of about 9 mV (3.36 mV um over the root of
   its area), and half of the difference of two such switches on 2 pF of
   Cs1 is about 4 uV.
-  The source of the 0.13 mV sigma has not been traced.
+  The source of the 0.13 mV sigma has not been traced. The check run of
+  00646bd, the first with trtol = 2, read +-0.382 mV (sigma 0.127 mV). One
+  lead: a sample without mismatch gave +0.102 mV at trtol = 2 and
+  -0.053 mV at trtol = 3 (signoff sim of the offset bench at tt,
+  --samples 0), so the step control alone moves the figure by about the
+  size of the spread.
 
 
 Comparator turned the wrong way by the trapezoidal rule at ff
@@ -686,9 +691,10 @@ Comparator turned the wrong way by the trapezoidal rule at ff
   The wrong decisions came where the decision fell late in a 2 ns interval,
   after the steps had grown past the StrongARM's regeneration time constant
   (tens of ps at ff). The trapezoidal rule then turns that unstable mode's
-  sign from step to step, and ngspice keeps the step. The locked fast
-  corners made no wrong decision in the check runs only because their
-  comparator clock rose early in an interval.
+  sign from step to step, and ngspice keeps the step. Why the conversions
+  at the locked fast corners made no wrong decision in the check runs under
+  trtol = 3 was not traced; where their decisions fall in the grid was not
+  measured.
 
   Alone at ff_hot (scratch runs), over 80 phases each at +-10 and +-20 mV,
   and again at +-1 and +-2 mV:

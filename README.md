@@ -13,8 +13,8 @@ and overload clearing.
 
 The whole modulator is simulated in transistors, and the benches read BIT
 itself where the decimator's flip-flop would sample it. In the check run of
-this landing's design all 25 conversions (five inputs from -0.7 to +0.7 FS at
-each of the five corners) tracked within 0.26% of full scale on the
+this landing all 25 conversions (five inputs from -0.7 to +0.7 FS at
+each of the five corners) tracked within 0.24% of full scale on the
 schematic, against the specification's 1%. In every one of them no decision
 went against the sign of x2, BIT never changed outside the decision window,
 the choppers swapped exactly once a cycle, every x1 and x2 step matched the
@@ -25,9 +25,12 @@ devices, with keepers that the simulator cannot flip within one step. The
 wake bench still does not find the common modes settled, because its tail
 allowance lies inside the cycle-to-cycle spread of the held common mode
 (doc/failures.rst), so wake_up stays missed and pending. The residual
-offset, met at -0.289 mV before, reaches +0.400 mV over the new mismatch
-draws of this netlist against +-0.3 mV, and is pending too. The latest check
-run (of 3ee4bef) took 38.2 minutes on 8 cores. The first integrator is
+offset, met at -0.289 mV before, reaches +-0.382 mV against +-0.3 mV, and is
+pending too; a sample without mismatch moves by 0.15 mV with the step control
+alone, so part of that spread may be the simulator's (doc/failures.rst). The
+comparator alone is checked under the whole-modulator benches' step control
+at every corner (comp_steps). The check run of this landing (00646bd) took
+41.4 minutes on 8 cores. The first integrator is
 drawn in Magic, clean in DRC and matched in LVS; its own configuration judges the drawn
 input switches and its area, and the whole modulator runs on its extraction
 by hand only. The sinc3 decimator and the real-number model are not built
@@ -86,15 +89,16 @@ junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "This landing's check
-run" is .ci/run on a clean clone of commit a6b7225, the design landed here,
-on 8 cores. The check run of 3ee4bef, with the same design, gave the same
-figures (see below). "signoff sim" marks
+run" is .ci/run on a clean clone of commit 00646bd on 8 cores, the first with
+trtol = 2 in the whole-modulator benches. The benches that do not use that
+step control (every one but convert, wake and offset) gave the same figures
+as the check runs of a6b7225 and 3ee4bef. "signoff sim" marks
 single-bench runs made after the change that they measure. Noise is an
 estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.111, ss_hot 0.063, ff_cold 0.148, ff_hot 0.257) | 0 to 0.172 %FS | 1 %FS | convert, this landing's check run |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.075, ff_cold 0.124, ff_hot 0.233) | 0.012 to 0.111 %FS | 1 %FS | convert, this landing's check run |
 | wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion, all 25 | 0 | 0, own rows | convert, this landing's check run |
 | wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, this landing's check run |
 | active supply current | 378.2 uA | 600 uA | convert, this landing's check run |
@@ -104,14 +108,14 @@ estimate from .noise.
 | wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, this landing's check run |
 | sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, this landing's check run |
 | comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, this landing's check run |
-| comparator alone under the benches' step control, wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 at tt and the slow corners, 4 and 1 of 80 at ff_cold and ff_hot) | 0 | 0, own row | comp_steps, signoff sim at each corner |
+| comparator alone under the benches' step control, wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 at tt and the slow corners, 4 and 1 of 80 at ff_cold and ff_hot) | 0 | 0, own row | comp_steps, this landing's check run |
 | phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, this landing's check run |
 | phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, this landing's check run |
 | phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, this landing's check run |
 | phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, this landing's check run |
 | in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, this landing's check run |
 | clock phase gap and skew (3.98 and 2.82 ns at ff_cold) | 6.11 and 4.25 ns | 3 and 2 ns | clockgen, this landing's check run |
-| residual offset, 30 samples, mean +- 3 sigma | -0.389 to +0.400 mV, missed | +-0.3 mV | offset, this landing's check run |
+| residual offset, 30 samples, mean +- 3 sigma (mean -0.0004 mV, sigma 0.127 mV) | -0.382 to +0.382 mV, missed | +-0.3 mV | offset, this landing's check run |
 | offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, this landing's check run |
 
 
@@ -218,15 +222,26 @@ benches are those of the earlier runs; why this run was about three times
 faster was not traced. A machine as slow as the earlier ones would bring
 the check back near CI's 120 minutes.
 
+This landing's check run (.ci/run on a clean clone of 00646bd, 8 cores,
+empty HOME, nothing else running), the first with trtol = 2, ended SIGNOFF
+OPEN with 152 of 152 tests passed and took 41.4 minutes. By the time stamps
+of its files a conversion took 7.6 to 10.1 minutes of wall time (8.9 to 9.4
+at tt, 10.1 at ff_cold), the longest wake case 4.7 minutes, the longest
+clockgen run 2.6, an offset sample at most 1.5 and a comp_steps run under
+half a minute.
+
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
 in its last run, and counts chopper faults and DAC-select faults per
-sample (scripts/steps.tcl). The offset row, met at -0.289 mV in the
-previous landing's check run, is missed in this one (sigma 0.131 mV), and
-at +-0.339 mV with the previous bias (signoff sim). The per-sample figures
-of those runs are uncorrelated for the same seeds, so a changed netlist
-draws new mismatch realizations, and the design sits close enough to the
-limit that a new draw decides the row (signoff/pending).
+sample (scripts/steps.tcl). The offset row, met at -0.289 mV in an
+earlier landing's check run, is missed in the check runs of a6b7225 (sigma
+0.131 mV) and of this landing (sigma 0.127 mV), and at +-0.339 mV with the
+previous bias (signoff sim). The per-sample figures of those runs are
+uncorrelated for the same seeds. A sample without mismatch gave +0.102 mV
+with trtol = 2 and -0.053 mV with trtol = 3 (signoff sim, --samples 0), so
+the step control alone moves the figure by about the size of the spread,
+and part of the spread may be the simulator's rather than the mismatch's;
+this is not yet traced (signoff/pending).
 
 ## Layout
 
