@@ -33,7 +33,9 @@ cinn inn 0 1p
 
 xdut inp inn ck outp outn vddc 0 comparator
 
-* loads as in the modulator: the two dac select gates, the complement gate, and BIT's load
+* the comp bench's output loads (three kit gates) and BIT's MIM load; in the modulator BIT drives
+* the select inputs of two kit mux2 cells in the clock generator. The outputs reach the
+* StrongARM only through the SR latch and its buffers
 xselp outp vdd 0 0 vdd vdd selp sky130_fd_sc_hd__nand2_1
 xsela outp vdd 0 0 vdd vdd sela sky130_fd_sc_hd__nand2_1
 xseln outn vdd 0 0 vdd vdd seln sky130_fd_sc_hd__nand2_1

@@ -224,9 +224,10 @@ the check back near CI's 120 minutes.
 
 This landing's check run (.ci/run on a clean clone of 00646bd, 8 cores,
 empty HOME, nothing else running), the first with trtol = 2, ended SIGNOFF
-OPEN with 152 of 152 tests passed and took 41.4 minutes. By the time stamps
-of its files a conversion took 7.6 to 10.1 minutes of wall time (8.9 to 9.4
-at tt, 10.1 at ff_cold), the longest wake case 4.7 minutes, the longest
+OPEN with 152 of 152 tests passed and took 41.4 minutes (the check run of
+0cfd95b, with only documents changed, 43.4). By the time stamps of its files
+a conversion took 7.6 to 10.1 minutes of wall time on one ngspice thread, so
+about as many CPU-minutes (8.9 to 9.4 at tt, 10.1 at ff_cold), the longest wake case 4.7 minutes, the longest
 clockgen run 2.6, an offset sample at most 1.5 and a comp_steps run under
 half a minute.
 
