@@ -97,13 +97,14 @@ while k lt 27
   end
 
   * window A: phase 2 of cycle k-1 ends, phase 1 of cycle k starts. When y2n and x1n are one
-  * wire, its phase-2 part is the part before t0+25ns and its late-phase-1 part the rest.
+  * wire, its phase-2 part is the part before t0+10ns and its late-phase-1 part the rest (ck2d
+  * falls by about 5 ns after CLK at ss_cold, and late phase 1 starts after 12 ns at ff_hot).
   let w = (time ge t0-100e-9) and (time le t0+200e-9)
   let yo = v($y2n)
   let yn = v($x1n)
   if bprev ne bk
-    let yo = v($y2n)*(time lt t0+25e-9)
-    let yn = v($x1n)*(time ge t0+25e-9)
+    let yo = v($y2n)*(time lt t0+10e-9)
+    let yn = v($x1n)*(time ge t0+10e-9)
   end
   let lev = tl
   let told = 0
@@ -373,7 +374,7 @@ while k lt 27
     end
   end
   let lev = th
-  let w = (time ge t0+25e-9) and (time le t0+240e-9)
+  let w = (time ge t0+10e-9) and (time le t0+240e-9)
   let y = v($x1n)
   let t_b = vecmin(time + not((y gt lev) and w))
   let t_x = t_b

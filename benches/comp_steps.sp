@@ -1,7 +1,7 @@
 comp_steps: the comparator alone under the whole-modulator benches' step control
 
 * The convert, wake and offset benches take their time points from spice/step_control.spice:
-* breakpoints every 2 ns from 8 to 72 ns after each CLK rise and ngspice's own steps between
+* breakpoints every 2 ns from 6 to 34 ns after each CLK rise and ngspice's own steps between
 * them. Where the comparator decides inside a 2 ns interval sets how long the steps across its
 * regeneration are. Here its clock rises 25 ps later in each cycle than in the one before, so
 * 80 cycles move the decision once over the whole grid interval; each of four input sizes gets
@@ -34,8 +34,8 @@ cinn inn 0 1p
 xdut inp inn ck outp outn vddc 0 comparator
 
 * the comp bench's output loads (three kit gates) and BIT's MIM load; in the modulator BIT drives
-* the select inputs of two kit mux2 cells in the clock generator. The outputs reach the
-* StrongARM only through the SR latch and its buffers
+* the transmission gates of the clock generator's two DAC-select muxes and an inverter. The
+* outputs reach the StrongARM only through the SR latch and its buffers
 xselp outp vdd 0 0 vdd vdd selp sky130_fd_sc_hd__nand2_1
 xsela outp vdd 0 0 vdd vdd sela sky130_fd_sc_hd__nand2_1
 xseln outn vdd 0 0 vdd vdd seln sky130_fd_sc_hd__nand2_1

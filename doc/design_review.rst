@@ -223,19 +223,19 @@ bench at tt. Its findings follow.
        cell whose nodes hold 1 to 3 fC, beside RC delay lines that hold
        gates in their high-gain region.
      - serious
-     - Partly mended. Every latch of the IP is of own devices: the
-       chopper flip-flop, the reset counter, run2 and RUN are flip-flops of
+     - Mended. Every latch of the IP is of own devices: the chopper
+       flip-flop, the reset counter, run2 and RUN are flip-flops of
        xschem/flop.sch, and the comparator's SR latch is in
        comparator.sch, each storage node with a MIM capacitor and
        long-channel keepers that cannot carry it across half the supply
-       within one 10 ns step at ff_cold. The RC delay lines stay, so the
-       second revision's inverter chains are not built; a second chain
-       generator was measured and not landed, because its conversions cost
-       more (L10).
+       within one 10 ns step at ff_cold. The RC delay lines and the kit
+       gates are gone: the clock generator's delays are chains of a plain
+       long-channel inverter (xschem/dly.sch), and its gates and drivers
+       are of own devices, with every edge at 2 ns or less.
      - convert's wrong_decisions, late_bit_changes, chopper_faults,
        step_faults_x1, step_faults_x2 and phase_faults rows at every
        corner; offset_wrong_steps, offset_chopper_faults and
-       offset_dac_faults.
+       offset_dac_faults; clock_edges (edges bench) at every corner.
    * - L10
      - A conversion costs 16 to 24 CPU-minutes and the check 100 to 110 of
        CI's 120 minutes.
@@ -247,10 +247,14 @@ bench at tt. Its findings follow.
        a conversion took about 22 to 26 CPU-minutes at tt, ss_hot and
        ss_cold and about 33 at ff_cold in this landing's check run, against
        32 and up to 50 before. The budget of 8 is not met. Neither of two
-       inverter-chain generators lowered the cost: the second, with chains
-       in place of the RC lines alone, took 28.3 minutes of wall time for a
-       conversion at tt and +0.35 FS against 21.4 for the landed generator
-       run beside it (signoff sim, doc/failures.rst).
+       earlier inverter-chain generators lowered the cost: the second, with
+       chains in place of the RC lines alone, took 28.3 minutes of wall time
+       for a conversion at tt and +0.35 FS against 21.4 for the RC-line
+       generator run beside it (signoff sim, doc/failures.rst). The landed
+       chain generator runs its chains inside a breakpoint grid cut to 6 to
+       34 ns after CLK, and cost about as much as the RC-line generator in
+       a cut run (99 s against 96 s for the first 10 us); the budget is
+       still not met.
      - the check's time in the README.
    * - L11
      - The drawn first integrator is not judged where the specification
@@ -327,21 +331,25 @@ bench at tt. Its findings follow.
    * - D4
      - A current-starved delay stalls in sleep.
      - serious
-     - The landed clock generator has no starved stage, and the sleep
-       bench now also enters sleep 30 ns after a CLK rise, while the late
-       phase-1 line switches (0.82 uA at ff_hot, signoff sim). The
-       inverter-chain generator settled every node at a rail and drew
-       7.6 uA at ff_hot.
-     - sleep bench.
+     - No starved stage: the delays are chains of plain inverters. The
+       sleep bench enters sleep 30 ns after a CLK rise (4.20 uA at ff_hot
+       with high-threshold short pmos, signoff sim), and the edges bench
+       times the last node of the generator standing between the rails
+       after EN falls 30 ns after a CLK rise.
+     - sleep bench; clock_rest row (edges bench) at every corner.
    * - D5
      - A Schmitt trigger behind a slow ramp is a latch of its own.
      - serious
-     - No Schmitt trigger is used.
-     - clockgen bench.
+     - No Schmitt trigger is used; plain inverter chains with edges of
+       2 ns or less.
+     - clock_edges row (edges bench) at every corner; phase_faults in
+       every conversion.
    * - D6
      - Delays are shortest at ff_hot, not ff_cold, for a constant-gm
        current.
      - minor
-     - The landed RC delays carry no bias current; the inverter-chain
-       generator was fastest at ff_cold (gap 3.5 ns, skew 2.8 ns).
-     - clockgen bench at every corner.
+     - The chains carry no bias current. They are sized at ff_hot, where
+       a stage is shortest (about 0.67 ns against 1 ns at ss_cold): gap
+       5.04 ns and skew 2.85 ns at ff_hot (signoff sim of the clockgen
+       bench, with an earlier tap of the chopper clock).
+     - clock_gap and clock_skew rows at every corner.

@@ -722,3 +722,63 @@ Comparator turned the wrong way by the trapezoidal rule at ff
   gives none at any locked or crossed corner, and 1 to 4 of 80 at 1 mV at
   the fast ones. At 1 mV a decision is close to a coin toss for the
   circuit too (design review D2).
+
+Clock generator of inverter chains, third try (landed)
+  The clock generator is now the second revision's: every gate, driver and
+  delay of the project's own devices with junction areas (xschem/inv, drv,
+  dly, nand2, nand3, nor2, mux and flop), and its delays from chains of a
+  plain long-channel inverter (0.42/1.2 nmos, 1.26/1.2 pmos). Alone in a
+  chain of its own kind a stage takes about 0.67 ns at ff_hot and 1 ns at
+  ss_cold with 10-90% edges of 1.2 ns at ss_cold (scratch runs); at
+  L = 1.3 a tapped stage reached 1.4 ns at tt. Four faults came up on the
+  way, each in a scratch or signoff sim run at tt unless another corner is
+  named:
+
+  * Slow flip-flop inputs. The counter, run2 and RUN took their inputs
+    from nand2 and nor2 gates, which wrote the flip-flops' 72 fF master
+    nodes in 2.3 to 2.4 ns at tt (the edges bench). Every flip-flop input
+    now comes from a driver: 1.66 to 1.75 ns at ss_cold.
+  * Break before make. With one delay stage from each chopper line to the
+    other, the gap between one line leaving 10% and the other reaching it
+    was 0.42 ns at tt (clockgen bench). Three stages give 1.5 ns at ff_hot
+    and 2.7 ns at ss_cold.
+  * Leakage. Standard-threshold pmos of 0.15 um leak 107 nA/um at ff_hot,
+    high-threshold ones 0.3 nA/um (scratch operating points); with the
+    former the clock generator alone drew 6.6 uA in sleep at ff_hot
+    against the 10 uA of the whole modulator. Every short pmos of the new
+    cells is high-threshold, as in the kit's cells; the long-channel delay
+    pmos leaks 2.6 pA/um as it is. The sleep bench then read 4.20 uA at
+    ff_hot, as with the kit cells.
+  * x1 leaking 0.7% a cycle. The first chain generator kept the old order
+    in phase 1 (ck1 and ckc, then ck1d, then the chopper swap), with the
+    swap about 3 ns after ck1d instead of 20 ns. Every conversion then
+    missed the step check: 30 to 33 x1 steps a conversion off their fit
+    by more than 1% of a DAC step, and tracking errors of 0.73 and
+    1.48 %FS at +0.35 and -0.7 FS (signoff sim). The residuals followed
+    x1 (slope -0.0071, correlation -0.78, a 24 us cut run) and arose in
+    phase 1, not phase 2 (a record of 16 cycles: x1 moved by -0.76% of
+    itself between 10 and 240 ns after CLK rose, against -0.05% with the
+    RC-line generator). ck1d connects the second integrator's sampling
+    capacitor to x1, a load step that scales with x1; a chopper swap
+    while OTA1 still recovers from it swaps OTA1's unequal input-gate
+    charges into the summing nodes. With the swap 8 stages later the
+    slope fell to -0.0025, so the residue decays with about 7 ns. The
+    generator now ends the comparator pulse five stages after ck1 rises,
+    swaps the choppers three stages later, and closes ck1d (and the DAC
+    selects, which now follow ck1d) six stages after that, when the
+    choppers have swapped: in the same cut run the slope is +0.00009
+    and the worst step 0.05% of a DAC step, against -0.0005 and 0.17%
+    with the RC-line generator. The phase table keeps its order of
+    openings and its gaps; the chopper swap moved from 40 ns to about
+    17 ns after CLK at tt, ahead of ck1d.
+
+  Cost: a cut convert run at tt and +0.35 FS over its first 10 us (wake
+  and 13 decisions) took 11,749 time points and 99 s against 10,861 and
+  96 s for the RC-line generator with its own breakpoint grid, run side by
+  side. After each edge the chains now switch inside the breakpoint
+  grid, which was cut from 8 to 72 ns after CLK to 6 to 34 ns. So the
+  chains no longer cost a third more as in the two earlier tries, but they
+  do not bring a conversion down to the budget of 8 CPU-minutes either;
+  the clock generator has 272 transistors, not the revision's estimate of
+  about 150, most of them in its five flip-flops (90) and 32 delay stages
+  (64).

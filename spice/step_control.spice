@@ -1,7 +1,8 @@
 * step control of the whole-modulator benches (convert, wake, offset), included where each
 * bench had it
-* Time points every 2 ns from 8 to 72 ns after each CLK rise, where the comparator decides and
-* the choppers swap at every corner ('late' comes 62 ns after CLK at ss_cold), with trtol = 2;
+* Time points every 2 ns from 6 to 34 ns after each CLK rise, where the comparator decides and
+* the choppers swap at every corner (the second revision's clock generator: ckc rises about 8 ns
+* after CLK at ff_hot, and the choppers swap about 22 ns after it at ss_cold), with trtol = 2;
 * elsewhere ngspice's own step control with a 10 ns limit, within which the keepers of the
 * chopper flip-flop and of the comparator's SR latch cannot carry a storage node across half
 * the supply (flop.sch, comparator.sch). bypass skips devices whose terminal voltages have not
@@ -15,8 +16,7 @@
 * decisions. trtol = 2 gave none at 5 mV and above at every locked and crossed corner, for
 * about 15% more time at tt (benches/comp_steps.sp keeps the proof; doc/failures.rst).
 * The source only sets breakpoints and loads nothing.
-vstep step 0 pwl(0 0 108n 0 110n 1m 112n 0 114n 1m 116n 0 118n 1m 120n 0 122n 1m 124n 0 126n 1m
-+ 128n 0 130n 1m 132n 0 134n 1m 136n 0 138n 1m 140n 0 142n 1m 144n 0 146n 1m 148n 0 150n 1m
-+ 152n 0 154n 1m 156n 0 158n 1m 160n 0 162n 1m 164n 0 166n 1m 168n 0 170n 1m 172n 0 500n 0) r=0
+vstep step 0 pwl(0 0 106n 0 108n 1m 110n 0 112n 1m 114n 0 116n 1m 118n 0 120n 1m 122n 0 124n 1m
++ 126n 0 128n 1m 130n 0 132n 1m 134n 0 500n 0) r=0
 rstep step 0 1g
 .options klu trtol=2 bypass=1

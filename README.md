@@ -12,25 +12,23 @@ latch, an on-chip bias, and a clock generator that also handles sleep, wake-up
 and overload clearing.
 
 The whole modulator is simulated in transistors, and the benches read BIT
-itself where the decimator's flip-flop would sample it. In the check run of
-this landing all 25 conversions (five inputs from -0.7 to +0.7 FS at
-each of the five corners) tracked within 0.24% of full scale on the
-schematic, against the specification's 1%. In every one of them no decision
-went against the sign of x2, BIT never changed outside the decision window,
-the choppers swapped exactly once a cycle, every x1 and x2 step matched the
-loop's difference equations within 1% of a DAC step, and no cycle broke the
-phase order. Every latch of the IP (the chopper flip-flop, the reset
-counter, run2, RUN and the comparator's SR latch) is of the project's own
-devices, with keepers that the simulator cannot flip within one step. The
-wake bench still does not find the common modes settled, because its tail
-allowance lies inside the cycle-to-cycle spread of the held common mode
-(doc/failures.rst), so wake_up stays missed and pending. The residual
-offset, met at -0.289 mV before, reaches +-0.382 mV against +-0.3 mV, and is
-pending too; a sample without mismatch moves by 0.15 mV with the step control
-alone, so part of that spread may be the simulator's (doc/failures.rst). The
-comparator alone is checked under the whole-modulator benches' step control
-at every corner (comp_steps). The check run of this landing (00646bd) took
-41.4 minutes on 8 cores. The first integrator is
+itself where the decimator's flip-flop would sample it. The clock generator
+is the second revision of the architecture: its delays are chains of plain
+long-channel inverters, and every gate, driver and latch in it is of the
+project's own devices (no RC line and no kit cell). Every latch of the IP
+(the chopper flip-flop, the reset counter, run2, RUN and the comparator's
+SR latch) holds its storage nodes with keepers that the simulator cannot
+flip within one step. In the check run of the landing before this
+generator all 25 conversions (five inputs from -0.7 to +0.7 FS at each of
+the five corners) tracked within 0.24% of full scale on the schematic,
+against the specification's 1%, with every count of what the loop must
+never do at zero; the check run of this landing is recorded under "Check
+runs" below. The wake bench still does not find the common modes settled,
+because its tail allowance lies inside the cycle-to-cycle spread of the
+held common mode (doc/failures.rst), so wake_up stays missed and pending.
+The residual offset was last measured at +-0.382 mV against +-0.3 mV and
+is pending too. The comparator alone is checked under the whole-modulator
+benches' step control at every corner (comp_steps). The first integrator is
 drawn in Magic, clean in DRC and matched in LVS; its own configuration judges the drawn
 input switches and its area, and the whole modulator runs on its extraction
 by hand only. The sinc3 decimator and the real-number model are not built
@@ -52,8 +50,13 @@ The switched-capacitor common-mode feedback senses the integrator outputs
 after the output chopper. The choppers toggle once per clock cycle, in phase 1
 after the comparator has decided, so the chop frequency is 1 MHz. ck1 opens
 the op-amp-side switches before ck1d opens the input-side ones, and likewise
-ck2 before ck2d. The comparator clock ckc rises with ck1 and falls when ck1d
-rises, so the SR latch holds BIT well before the choppers swap.
+ck2 before ck2d. The comparator clock ckc rises with ck1 and falls five
+delay stages later; the choppers swap three stages after that, once the SR
+latch holds BIT, and only then does ck1d close the input-side switches and
+the DAC select of phase 1 (about 24 ns after CLK rises at tt). A swap soon
+after ck1d, while OTA1 still recovered from the load that the second
+integrator's sampling puts on x1, cost 0.7% of x1 a cycle
+(doc/failures.rst).
 
 | block | kind | file |
 |---|---|---|
@@ -63,8 +66,9 @@ rises, so the SR latch holds BIT well before the choppers swap.
 | cmfb | xschem leaf cell, two switched-capacitor banks | xschem/cmfb.sch |
 | sw_n, sw_tg | xschem leaf cells, NMOS switch and transmission gate with its driver | xschem/sw_n.sch, xschem/sw_tg.sch |
 | comparator | xschem leaf cell, StrongARM and an SR latch of own devices held by long-channel keepers | xschem/comparator.sch |
-| clockgen | xschem leaf cell, kit logic gates, RC delay lines and four flip-flops of own devices (chopper, reset counter, run2, RUN) | xschem/clockgen.sch |
+| clockgen | xschem leaf cell of 272 own transistors: 32 long-channel delay stages in chains, gates, drivers, DAC-select muxes and five flip-flops (chopper, reset counter, run2, RUN) | xschem/clockgen.sch |
 | flop | xschem leaf cell with its symbol, flip-flop of own devices held by long-channel keepers | xschem/flop.sch, xschem/flop.sym |
+| dly, inv, drv, nand2, nand3, nor2, mux | xschem leaf cells with their symbols, the clock generator's delay stage, gates and drivers of own devices (high-threshold short pmos, for the sleep current) | xschem/dly.sch and the others |
 | integ1, integ2 | SPICE above the leaf cells | spice/integ1.spice, spice/integ2.spice |
 | chopmod | SPICE top level | spice/chopmod.spice |
 | integ1 layout | Magic Tcl script with Magic's sky130 device generators | layout/integ1.tcl |
@@ -88,35 +92,37 @@ The figures below come from the schematic (transistors with kit models and
 junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
-the drawn first integrator in place of its schematic. "This landing's check
-run" is .ci/run on a clean clone of commit 00646bd on 8 cores, the first with
-trtol = 2 in the whole-modulator benches. The benches that do not use that
-step control (every one but convert, wake and offset) gave the same figures
-as the check runs of a6b7225 and 3ee4bef. "signoff sim" marks
-single-bench runs made after the change that they measure. Noise is an
+the drawn first integrator in place of its schematic. "The check run of
+00646bd" is .ci/run on a clean clone of that commit on 8 cores, with the
+RC-line clock generator it had; rows that name it were not rerun on this
+landing's clock generator except where a signoff sim is named beside them.
+"signoff sim" marks single-bench runs made after the change that they
+measure, on the inverter-chain clock generator of this landing. Noise is an
 estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.075, ff_cold 0.124, ff_hot 0.233) | 0.012 to 0.111 %FS | 1 %FS | convert, this landing's check run |
-| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion, all 25 | 0 | 0, own rows | convert, this landing's check run |
-| wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, this landing's check run |
-| active supply current | 378.2 uA | 600 uA | convert, this landing's check run |
-| OTA1 dc gain in place, lower end of +-0.28 V per side (65.8 dB at ss_hot) | 69.9 dB | 60 dB | ota1, this landing's check run |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.075, ff_cold 0.124, ff_hot 0.233) | 0.012 to 0.111 %FS | 1 %FS | convert, the check run of 00646bd |
+| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion, all 25 | 0 | 0, own rows | convert, the check run of 00646bd |
+| wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, the check run of 00646bd |
+| active supply current | 378.2 uA | 600 uA | convert, the check run of 00646bd |
+| OTA1 dc gain in place, lower end of +-0.28 V per side (65.8 dB at ss_hot) | 69.9 dB | 60 dB | ota1, the check run of 00646bd |
 | input-path on-resistance of the drawn first integrator, extracted (7.71 kOhm at ss_cold) | 2.05 kOhm | 10 kOhm, own row | integ1_switch, signoff run of the integ1 configuration |
-| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.07 us at ss_hot) | 1.07 us | 5 us | startup, this landing's check run |
-| wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, this landing's check run |
-| sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, this landing's check run |
-| comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, this landing's check run |
-| comparator alone under the benches' step control, wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 at tt and the slow corners, 4 and 1 of 80 at ff_cold and ff_hot) | 0 | 0, own row | comp_steps, this landing's check run |
-| phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, this landing's check run |
-| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, this landing's check run |
-| phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, this landing's check run |
-| phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, this landing's check run |
-| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, this landing's check run |
-| clock phase gap and skew (3.98 and 2.82 ns at ff_cold) | 6.11 and 4.25 ns | 3 and 2 ns | clockgen, this landing's check run |
-| residual offset, 30 samples, mean +- 3 sigma (mean -0.0004 mV, sigma 0.127 mV) | -0.382 to +0.382 mV, missed | +-0.3 mV | offset, this landing's check run |
-| offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, this landing's check run |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.07 us at ss_hot) | 1.07 us | 5 us | startup, the check run of 00646bd |
+| wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, the check run of 00646bd |
+| sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, signoff sim at tt and ff_hot |
+| comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, the check run of 00646bd |
+| comparator alone under the benches' step control, wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 at tt and the slow corners, 4 and 1 of 80 at ff_cold and ff_hot) | 0 | 0, own row | comp_steps, the check run of 00646bd |
+| phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, the check run of 00646bd |
+| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, the check run of 00646bd |
+| phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, the check run of 00646bd |
+| phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, the check run of 00646bd |
+| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, the check run of 00646bd |
+| clock phase gap and skew (5.04 and 2.85 ns at ff_hot; the check run of 00646bd, RC lines: 3.98 and 2.82 ns at ff_cold) | 5.82 and 3.34 ns | 3 and 2 ns | clockgen, signoff sim at tt, ss_cold and ff_hot, with the chopper clock tapped one stage earlier |
+| slowest 10-90% edge at a gate input or output of the clock generator (1.75 ns at ss_cold) | 1.23 ns | 2 ns, own row | edges, signoff sim at tt, ss_cold and ff_hot |
+| EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (28.7 ns at ss_cold) | 21.4 ns | 40 ns, own row | edges, signoff sim at tt, ss_cold and ff_hot |
+| residual offset, 30 samples, mean +- 3 sigma (mean -0.0004 mV, sigma 0.127 mV) | -0.382 to +0.382 mV, missed | +-0.3 mV | offset, the check run of 00646bd |
+| offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, the check run of 00646bd |
 
 
 Each phase margin comes from a second-order fit of the closed-loop step,
@@ -148,8 +154,9 @@ storage node holds a MIM capacitor of its own against long-channel keepers
 whose current at ff_cold cannot carry it across half the supply within one
 10 ns step, and the writes overpower the keepers many times. The reset
 counter, run2 and RUN are flip-flops of the same cell. The convert, wake
-and offset benches force time points every 2 ns from 8 to 72 ns after each
-CLK rise, where the comparator decides and the choppers swap at every corner,
+and offset benches force time points every 2 ns from 6 to 34 ns after each
+CLK rise, where the comparator decides, the choppers swap and the delay
+chains run at every corner (8 to 72 ns with the RC-line generator),
 with trtol = 2, and elsewhere let ngspice choose its steps up to 10 ns, with
 bypass on. The old setting, a 2 ns limit everywhere, spent about 40% of its
 points in the quiet part of each cycle (doc/failures.rst). These settings live in
@@ -175,20 +182,25 @@ Each count has a row of the project's own at 0 at every corner. A DAC
 select may rise while the choppers swap, because in phase 1 it only charges
 the reference capacitors, whose op-amp side sits at VCMI through ck1.
 
-The second revision of the clock generator (inverter-chain delays, every
-latch of own devices) is built only in part: every latch is of own devices,
-but the delays are still RC lines. Two inverter-chain generators were
-built and measured and neither landed (doc/failures.rst). The first cost
-about 20 CPU-minutes a conversion at tt and 70 at ff_cold. The second put
-delay units of four long-channel inverters in place of the RC lines alone.
-In a signoff sim of a conversion at tt and +0.35 FS it took 28.3 minutes
-of wall time, against 21.4 for the landed generator run beside it, with
-every count at zero in both. Its slowest edges at tt come from the kit
-gates that drive the switch lines (5.0 ns on ch1 and ch2), not from the
-chains. After each clock edge, 20 chain stages switch one after another,
-and the time steps they force cost more than the RC lines' slow ramps.
+The second revision of the clock generator is built (xschem/clockgen.sch).
+Its delays are chains of one long-channel inverter (xschem/dly.sch, about
+0.67 ns a stage at ff_hot and 1 ns at ss_cold), sized at ff_hot, where the
+gap and skew are smallest: 4 stages set the skew, 8 the gap between the
+phases, and 14 from ck1's rise order the comparator pulse, the chopper
+swap and ck1d. The edges bench times every 10-90% edge of the generator's
+96 gate-input and output nodes from EN rising to sleep, and the time from
+EN falling 30 ns after a CLK rise to the last node standing between the
+rails; rows of the project's own hold the slowest edge to 2 ns and that
+time to 40 ns at every corner (signoff sim at tt, ss_cold and ff_hot:
+1.23, 1.75 and 1.09 ns, and 21.4, 28.7 and 18.4 ns). Two earlier chain
+generators cost a third more a conversion than the RC lines and did not
+land (doc/failures.rst). This one switches its chains inside the benches'
+breakpoint grid, which it lets shrink from 8-72 ns to 6-34 ns after CLK:
+a cut convert run over its first 10 us took 99 s against 96 s for the
+RC-line generator beside it. It does not bring a conversion to the
+revision's budget of 8 CPU-minutes at tt.
 
-This landing's check run (.ci/run on a clean clone of 952e828, 8 cores)
+The check run of 952e828 (.ci/run on a clean clone, 8 cores)
 ended SIGNOFF OPEN, with every failing row on the pending list and every
 figure equal to that of the earlier run of a6b7225 described next. It took
 124.2 minutes, past CI's 120. Two scratch runs of the clock generators
@@ -210,7 +222,7 @@ to 5. The 25 conversions are about 600 of the check's roughly 840
 CPU-minutes, so the check's time follows the conversion's cost, which the
 second revision's budget puts at 8 CPU-minutes at tt.
 
-The latest check run (.ci/run on a clean clone of 3ee4bef, 8 cores, empty
+The check run of 3ee4bef (.ci/run on a clean clone, 8 cores, empty
 HOME, nothing else running) ended SIGNOFF OPEN, with every figure equal to
 the a6b7225 run and every count at zero in all 25 conversions. It took 38.2
 minutes. By the time stamps of its files, a conversion took
@@ -222,7 +234,7 @@ benches are those of the earlier runs; why this run was about three times
 faster was not traced. A machine as slow as the earlier ones would bring
 the check back near CI's 120 minutes.
 
-This landing's check run (.ci/run on a clean clone of 00646bd, 8 cores,
+The check run of 00646bd (.ci/run on a clean clone, 8 cores,
 empty HOME, nothing else running), the first with trtol = 2, ended SIGNOFF
 OPEN with 152 of 152 tests passed and took 41.4 minutes (the check run of
 0cfd95b, with only documents changed, 43.4). By the time stamps of its files
@@ -381,6 +393,15 @@ differently, so nothing was compared. The 0.1 ns run at ff_cold put one x1
 step 1.22% of a DAC step off its fit, past the check's 1%, where the run with
 the benches' settings stayed within 0.18%: the fine run is not the more
 accurate one for the step check.
+Its third run, on the inverter-chain clock generator and its shorter
+breakpoint grid, is incomplete. The three runs with the benches' settings
+finished, with 67 and 68 decisions and every count at zero (no wrong
+decision, late BIT change, chopper fault, x1 or x2 step off its fit or
+phase fault) at tt, ss_cold and ff_cold, in 12 to 15 minutes of wall time
+each, with up to thirteen runs sharing the 8 cores. The three runs with
+the 0.1 ns limit were stopped after about 26 CPU-minutes each, unfinished,
+to free the machine for the check run, so no bits were compared on this
+generator.
 
 ## Benches
 
@@ -397,6 +418,7 @@ accurate one for the step check.
 | comp_steps | comparator alone under the whole-modulator benches' step control, its clock 25 ps later each cycle so that 80 cycles cover one 2 ns interval of the breakpoint grid, at +-20, +-10, +-5 and +-1 mV; decisions against the input's sign (scripts/comp_steps.tcl) |
 | noise | .noise estimate of the differential charge on both sampling capacitors in each phase, kT/C and OTA1 shares |
 | clockgen | phase gaps, skews, chopper and DAC-select timing, wake, CLR and sleep of the clock generator |
+| edges | the clock generator with the comparator driving BIT, from EN rising through wake, a clear and decisions to EN falling 30 ns after a CLK rise; the slowest 10-90% edge of its 96 gate-input and output nodes and the time until every node rests at a rail (scripts/edges.tcl) |
 | switch | on-resistance of each switch type over the voltage it passes |
 
 Design failures met on the way, with their causes and fixes, are in
