@@ -348,8 +348,9 @@ bench at tt. Its findings follow.
      - Delays are shortest at ff_hot, not ff_cold, for a constant-gm
        current.
      - minor
-     - The chains carry no bias current. They are sized at ff_hot, where
-       a stage is shortest (about 0.67 ns against 1 ns at ss_cold): gap
-       5.04 ns and skew 2.85 ns at ff_hot (signoff sim of the clockgen
-       bench, with an earlier tap of the chopper clock).
+     - The chains carry no bias current, and their long devices are
+       fastest at ff_cold (about 0.5 ns a stage, against 0.67 ns at ff_hot
+       and 1 ns at ss_cold), so they are sized there: gap 3.80 ns and
+       skew 2.18 ns at ff_cold, 5.04 and 2.85 ns at ff_hot (signoff sim of
+       the clockgen bench).
      - clock_gap and clock_skew rows at every corner.

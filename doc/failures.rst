@@ -728,9 +728,11 @@ Clock generator of inverter chains, third try (landed)
   delay of the project's own devices with junction areas (xschem/inv, drv,
   dly, nand2, nand3, nor2, mux and flop), and its delays from chains of a
   plain long-channel inverter (0.42/1.2 nmos, 1.26/1.2 pmos). Alone in a
-  chain of its own kind a stage takes about 0.67 ns at ff_hot and 1 ns at
-  ss_cold with 10-90% edges of 1.2 ns at ss_cold (scratch runs); at
-  L = 1.3 a tapped stage reached 1.4 ns at tt. Four faults came up on the
+  chain of its own kind a stage takes about 0.5 ns at ff_cold, 0.67 ns at
+  ff_hot and 1 ns at ss_cold with 10-90% edges of 1.2 ns at ss_cold
+  (scratch runs); at L = 1.3 a tapped stage reached 1.4 ns at tt. Such
+  long devices are fastest at ff_cold, so the skew (2.18 ns against 2) and
+  the gap (3.80 ns against 3) are smallest there (clockgen bench). Four faults came up on the
   way, each in a scratch or signoff sim run at tt unless another corner is
   named:
 

@@ -142,13 +142,13 @@ C {devices/lab_pin.sym} 1230 80 0 1 {name=l88 sig_type=std_logic lab=RUN}
 C {devices/lab_pin.sym} 1230 100 0 1 {name=l89 sig_type=std_logic lab=runs}
 C {devices/lab_pin.sym} 1230 120 0 1 {name=l90 sig_type=std_logic lab=VDD}
 T {flip-flops of own devices whose keepers cannot cross half the supply within one 10 ns step (flop.sch)} 1200 200 0 0 0.2 0.2 {}
-T {delay chains of dly stages (about 0.7 ns each at ff_hot, 1 ns at ss_cold), sized at ff_hot where delays are shortest} 1800 -400 0 0 0.3 0.3 {}
+T {delay chains of dly stages (about 0.5 ns each at ff_cold, 0.67 ns at ff_hot, 1 ns at ss_cold); these long devices are fastest at ff_cold, where the gap and skew are smallest} 1800 -400 0 0 0.3 0.3 {}
 C {dly.sym} 1800 -300 0 0 {name=x_d1_0}
 C {devices/lab_pin.sym} 1770 -340 0 0 {name=l91 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 1770 -260 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1830 -340 0 1 {name=l93 sig_type=std_logic lab=g0_1}
 C {devices/lab_pin.sym} 1830 -300 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {g0 to g1, 4 stages: ck2 ahead of ck2d and ck1 ahead of ck1d (skew) by about 2.8 ns at ff_hot, against 2} 1870 -340 0 0 0.2 0.2 {}
+T {g0 to g1, 4 stages: ck2 ahead of ck2d and ck1 ahead of ck1d (skew) by 2.18 ns at ff_cold, against 2 (clockgen bench)} 1870 -340 0 0 0.2 0.2 {}
 C {dly.sym} 1800 -160 0 0 {name=x_d1_1}
 C {devices/lab_pin.sym} 1770 -200 0 0 {name=l95 sig_type=std_logic lab=g0_1}
 C {devices/lab_pin.sym} 1770 -120 0 0 {name=l96 sig_type=std_logic lab=VSS}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1770 220 0 0 {name=l107 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1770 300 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1830 220 0 1 {name=l109 sig_type=std_logic lab=g1_1}
 C {devices/lab_pin.sym} 1830 260 0 1 {name=l110 sig_type=std_logic lab=VDD}
-T {g1 to g2, 8 stages: the gap between the phases, about 4.5 ns at ff_hot, against 3} 1870 220 0 0 0.2 0.2 {}
+T {g1 to g2, 8 stages: the gap between the phases, 3.80 ns at ff_cold, against 3 (clockgen bench)} 1870 220 0 0 0.2 0.2 {}
 C {dly.sym} 1800 400 0 0 {name=x_d2_1}
 C {devices/lab_pin.sym} 1770 360 0 0 {name=l111 sig_type=std_logic lab=g1_1}
 C {devices/lab_pin.sym} 1770 440 0 0 {name=l112 sig_type=std_logic lab=VSS}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 2370 -340 0 0 {name=l139 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 2370 -260 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2430 -340 0 1 {name=l141 sig_type=std_logic lab=g2_1}
 C {devices/lab_pin.sym} 2430 -300 0 1 {name=l142 sig_type=std_logic lab=VDD}
-T {ckc ends when g2_5 falls, five stages after g2: a pulse of about 3.3 ns at ff_hot and 5.5 ns at ss_cold, where the comparator resolves 1 mV in 2.2 ns} 2470 -340 0 0 0.2 0.2 {}
+T {ckc ends when g2_5 falls, five stages after g2: a pulse of about 2.5 ns at ff_cold, where the comparator resolves 1 mV in 0.72 ns, and 5.5 ns at ss_cold, where it takes 2.2 ns} 2470 -340 0 0 0.2 0.2 {}
 C {dly.sym} 2400 -160 0 0 {name=x_d3_1}
 C {devices/lab_pin.sym} 2370 -200 0 0 {name=l143 sig_type=std_logic lab=g2_1}
 C {devices/lab_pin.sym} 2370 -120 0 0 {name=l144 sig_type=std_logic lab=VSS}

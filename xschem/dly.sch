@@ -20,4 +20,4 @@ C {lab_pin.sym} 20 -130 0 0 {name=lMN.t lab=Y}
 C {lab_pin.sym} 20 -70 0 0 {name=lMN.u lab=VSS}
 C {lab_pin.sym} -20 -100 0 0 {name=lMN.g lab=A}
 C {lab_pin.sym} 20 -100 0 0 {name=lMN.b lab=VSS}
-T {1.2 um: about 0.67 ns a stage at ff_hot and 1 ns at ss_cold, with 10-90% edges of 1.2 ns at ss_cold in a chain of its own kind (scratch runs), leaving room for the gates a tap also drives; at 1.3 um a tapped stage gave 1.4 ns at tt} 40 -120 0 0 0.2 0.2 {}
+T {1.2 um: about 0.5 ns a stage at ff_cold (the fastest corner for it), 0.67 ns at ff_hot and 1 ns at ss_cold, with 10-90% edges of 1.2 ns at ss_cold in a chain of its own kind (scratch runs), leaving room for the gates a tap also drives; at 1.3 um a tapped stage gave 1.4 ns at tt} 40 -120 0 0 0.2 0.2 {}

@@ -118,9 +118,9 @@ estimate from .noise.
 | phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, the check run of 00646bd |
 | phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, the check run of 00646bd |
 | in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, the check run of 00646bd |
-| clock phase gap and skew (5.04 and 2.85 ns at ff_hot; the check run of 00646bd, RC lines: 3.98 and 2.82 ns at ff_cold) | 5.82 and 3.34 ns | 3 and 2 ns | clockgen, signoff sim at tt, ss_cold and ff_hot, with the chopper clock tapped one stage earlier |
-| slowest 10-90% edge at a gate input or output of the clock generator (1.75 ns at ss_cold) | 1.23 ns | 2 ns, own row | edges, signoff sim at tt, ss_cold and ff_hot |
-| EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (28.7 ns at ss_cold) | 21.4 ns | 40 ns, own row | edges, signoff sim at tt, ss_cold and ff_hot |
+| clock phase gap and skew (3.80 and 2.18 ns at ff_cold; the check run of 00646bd, RC lines: 3.98 and 2.82 ns at ff_cold) | 5.82 and 3.34 ns | 3 and 2 ns | clockgen, signoff sim at every corner (tt, ss_cold and ff_hot with the chopper clock tapped one stage earlier) |
+| slowest 10-90% edge at a gate input or output of the clock generator (1.75 ns at ss_cold) | 1.23 ns | 2 ns, own row | edges, signoff sim at every corner |
+| EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (32.1 ns at ss_hot) | 21.4 ns | 40 ns, own row | edges, signoff sim at every corner |
 | residual offset, 30 samples, mean +- 3 sigma (mean -0.0004 mV, sigma 0.127 mV) | -0.382 to +0.382 mV, missed | +-0.3 mV | offset, the check run of 00646bd |
 | offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, the check run of 00646bd |
 
@@ -184,15 +184,18 @@ the reference capacitors, whose op-amp side sits at VCMI through ck1.
 
 The second revision of the clock generator is built (xschem/clockgen.sch).
 Its delays are chains of one long-channel inverter (xschem/dly.sch, about
-0.67 ns a stage at ff_hot and 1 ns at ss_cold), sized at ff_hot, where the
-gap and skew are smallest: 4 stages set the skew, 8 the gap between the
-phases, and 14 from ck1's rise order the comparator pulse, the chopper
+0.5 ns a stage at ff_cold, 0.67 ns at ff_hot and 1 ns at ss_cold). These
+long devices are fastest at ff_cold, not at ff_hot as the plan expected
+for a biased delay, and the chains are sized there: 4 stages set the skew
+(2.18 ns at ff_cold against 2), 8 the gap between the phases (3.80 ns
+against 3), and 14 from ck1's rise order the comparator pulse, the chopper
 swap and ck1d. The edges bench times every 10-90% edge of the generator's
 96 gate-input and output nodes from EN rising to sleep, and the time from
 EN falling 30 ns after a CLK rise to the last node standing between the
 rails; rows of the project's own hold the slowest edge to 2 ns and that
-time to 40 ns at every corner (signoff sim at tt, ss_cold and ff_hot:
-1.23, 1.75 and 1.09 ns, and 21.4, 28.7 and 18.4 ns). Two earlier chain
+time to 40 ns at every corner (signoff sim at tt, ss_cold, ss_hot, ff_cold
+and ff_hot: 1.23, 1.75, 1.69, 0.88 and 1.09 ns, and 21.4, 28.7, 32.1, 14.2
+and 18.4 ns). Two earlier chain
 generators cost a third more a conversion than the RC lines and did not
 land (doc/failures.rst). This one switches its chains inside the benches'
 breakpoint grid, which it lets shrink from 8-72 ns to 6-34 ns after CLK:
