@@ -253,8 +253,11 @@ bench at tt. Its findings follow.
        generator run beside it (signoff sim, doc/failures.rst). The landed
        chain generator runs its chains inside a breakpoint grid cut to 6 to
        34 ns after CLK, and cost about as much as the RC-line generator in
-       a cut run (99 s against 96 s for the first 10 us); the budget is
-       still not met.
+       cut runs (99 s against 96 s for the first 10 us, 292 against 280 s
+       for 24 us); over a whole conversion the comparison is not settled
+       (22.5 CPU-minutes for the RC-line generator beside the check run,
+       about 36 minutes of wall time for the chain generator in the check
+       run). The budget is still not met.
      - the check's time in the README.
    * - L11
      - The drawn first integrator is not judged where the specification

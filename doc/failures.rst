@@ -777,10 +777,32 @@ Clock generator of inverter chains, third try (landed)
   Cost: a cut convert run at tt and +0.35 FS over its first 10 us (wake
   and 13 decisions) took 11,749 time points and 99 s against 10,861 and
   96 s for the RC-line generator with its own breakpoint grid, run side by
-  side. After each edge the chains now switch inside the breakpoint
-  grid, which was cut from 8 to 72 ns after CLK to 6 to 34 ns. So the
-  chains no longer cost a third more as in the two earlier tries, but they
-  do not bring a conversion down to the budget of 8 CPU-minutes either;
+  side, and over its first 24 us 292 s against 280 s. After each edge the
+  chains now switch inside the breakpoint grid, which was cut from 8 to
+  72 ns after CLK to 6 to 34 ns. A whole conversion with the RC-line
+  generator took 22.5 CPU-minutes on this machine today (a scratch copy
+  of the deck run beside the check run), while the check run's
+  conversions on the chain generator took about 36 minutes of wall time
+  each with eight side by side; the loads differed, so whether the chains
+  cost more over a whole conversion is not settled. Neither comes near the
+  budget of 8 CPU-minutes;
   the clock generator has 272 transistors, not the revision's estimate of
   about 150, most of them in its five flip-flops (90) and 32 delay stages
   (64).
+
+x2 steps off their fit at ff_cold (open)
+  In the unfinished check run of the inverter-chain generator (13f9591,
+  schematic) the conversions at ff_cold -0.7 and +0.7 FS and ff_hot
+  -0.7 FS made 2, 1 and 2 x2 steps off their fit by more than 1% of a DAC
+  step (1.14% at worst), in their first
+  cycles after RUN, where x2 reaches -0.52 V; the residual grows with
+  |x2|. Tracking was 0.022 %FS, and no decision, chopper or phase went
+  wrong. The chain generator swaps the choppers three delay stages after
+  the comparator pulse ends, about 1.5 ns at ff_cold, where the RC-line
+  generator left about 15 ns. The suspected cause is the one above for
+  OTA1, here on OTA2: a swap while it still recovers from the StrongARM's
+  reset, which loads x2 unequally when |x2| is large. A 24 us cut run at
+  ff_cold with the swap and ck1d four stages later stayed within 0.22%,
+  but its first decision after reset went the other way, x2 stayed within
+  0.24 V, and the landed timing gave 0.93% in the same cut; the two are
+  not comparable, and the change is not landed (signoff/pending).

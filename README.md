@@ -18,12 +18,13 @@ long-channel inverters, and every gate, driver and latch in it is of the
 project's own devices (no RC line and no kit cell). Every latch of the IP
 (the chopper flip-flop, the reset counter, run2, RUN and the comparator's
 SR latch) holds its storage nodes with keepers that the simulator cannot
-flip within one step. In the check run of the landing before this
-generator all 25 conversions (five inputs from -0.7 to +0.7 FS at each of
-the five corners) tracked within 0.24% of full scale on the schematic,
-against the specification's 1%, with every count of what the loop must
-never do at zero; the check run of this landing is recorded under "Check
-runs" below. The wake bench still does not find the common modes settled,
+flip within one step. In this landing's check run, stopped unfinished
+because this machine ran about four times slower than in the previous
+one, all 25 conversions (five inputs from -0.7 to +0.7 FS at each of the five corners)
+tracked within 0.09% of full scale on the schematic, against the
+specification's 1%, with every count of what the loop must never do at
+zero but for five x2 steps off their fit in three conversions at ff_cold
+and ff_hot (pending). The wake bench still does not find the common modes settled,
 because its tail allowance lies inside the cycle-to-cycle spread of the
 held common mode (doc/failures.rst), so wake_up stays missed and pending.
 The residual offset was last measured at +-0.382 mV against +-0.3 mV and
@@ -102,10 +103,10 @@ estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.075, ff_cold 0.124, ff_hot 0.233) | 0.012 to 0.111 %FS | 1 %FS | convert, the check run of 00646bd |
-| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion, all 25 | 0 | 0, own rows | convert, the check run of 00646bd |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.087, ss_hot 0.019, ff_cold 0.046, ff_hot 0.058) | 0.005 to 0.034 %FS | 1 %FS | convert, the unfinished check run of 13f9591 (RC lines, the check run of 00646bd: 0.012 to 0.111 at tt, 0.233 at ff_hot) |
+| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion (all 25, but for 2, 1 and 2 x2 steps off their fit at ff_cold -0.7 and +0.7 FS and ff_hot -0.7 FS, pending) | 0 | 0, own rows | convert, the unfinished check run of 13f9591 |
 | wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, the check run of 00646bd |
-| active supply current | 378.2 uA | 600 uA | convert, the check run of 00646bd |
+| active supply current | 376.4 uA | 600 uA | convert, the unfinished check run of 13f9591 |
 | OTA1 dc gain in place, lower end of +-0.28 V per side (65.8 dB at ss_hot) | 69.9 dB | 60 dB | ota1, the check run of 00646bd |
 | input-path on-resistance of the drawn first integrator, extracted (7.71 kOhm at ss_cold) | 2.05 kOhm | 10 kOhm, own row | integ1_switch, signoff run of the integ1 configuration |
 | bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.07 us at ss_hot) | 1.07 us | 5 us | startup, the check run of 00646bd |
@@ -198,10 +199,16 @@ and ff_hot: 1.23, 1.75, 1.69, 0.88 and 1.09 ns, and 21.4, 28.7, 32.1, 14.2
 and 18.4 ns). Two earlier chain
 generators cost a third more a conversion than the RC lines and did not
 land (doc/failures.rst). This one switches its chains inside the benches'
-breakpoint grid, which it lets shrink from 8-72 ns to 6-34 ns after CLK:
-a cut convert run over its first 10 us took 99 s against 96 s for the
-RC-line generator beside it. It does not bring a conversion to the
-revision's budget of 8 CPU-minutes at tt.
+breakpoint grid, which it lets shrink from 8-72 ns to 6-34 ns after CLK.
+Cut convert runs at tt and +0.35 FS took about as long as with the RC-line
+generator beside them (99 s against 96 s for the first 10 us, 292 s
+against 280 s for the first 24 us), but a whole conversion may cost more:
+on this machine today a whole one with the RC-line generator took 22.5
+CPU-minutes (a scratch copy of the deck, beside the check run), while the
+check run's conversions on the chain generator took about 36 minutes of
+wall time each, eight side by side. The two were not run under the same
+load, so the ratio is not settled. Either is far from the revision's
+budget of 8 CPU-minutes at tt.
 
 The check run of 952e828 (.ci/run on a clean clone, 8 cores)
 ended SIGNOFF OPEN, with every failing row on the pending list and every
@@ -245,6 +252,16 @@ a conversion took 7.6 to 10.1 minutes of wall time on one ngspice thread, so
 about as many CPU-minutes (8.9 to 9.4 at tt, 10.1 at ff_cold), the longest wake case 4.7 minutes, the longest
 clockgen run 2.6, an offset sample at most 1.5 and a comp_steps run under
 half a minute.
+
+This landing's check run (.ci/run on a clean clone of 13f9591, 8 cores,
+empty HOME, with ../shared beside it) passed its 161 tests and was stopped
+unfinished after about 135 minutes, past CI's 120, to end the session: on
+this machine today each conversion took about 36 minutes of wall time with
+eight side by side, against 7.6 to 10.1 in the check run of 00646bd, so the
+check would have needed well over two hours. All 25 conversions had
+finished (figures in the results table); the wake, offset and short
+benches had not started. The check's time is therefore not known on this
+generator, and signoff's verdict was not reached.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
