@@ -790,7 +790,7 @@ Clock generator of inverter chains, third try (landed)
   about 150, most of them in its five flip-flops (90) and 32 delay stages
   (64).
 
-x2 steps off their fit at ff_cold (open)
+x2 steps off their fit at ff_cold (closed with the step control below)
   In the unfinished check run of the inverter-chain generator (13f9591,
   schematic) the conversions at ff_cold -0.7 and +0.7 FS and ff_hot
   -0.7 FS made 2, 1 and 2 x2 steps off their fit by more than 1% of a DAC
@@ -806,3 +806,42 @@ x2 steps off their fit at ff_cold (open)
   but its first decision after reset went the other way, x2 stayed within
   0.24 V, and the landed timing gave 0.93% in the same cut; the two are
   not comparable, and the change is not landed (signoff/pending).
+
+Check past CI's 120 minutes on a slow machine (trtol = 2)
+  CI stopped the check run of a555d15 (the inverter-chain generator) at its
+  120 minutes. On the next day a whole conversion at tt and +0.35 FS took
+  33.1 CPU-minutes on the chain generator and 26.4 on the RC-line generator
+  of 00646bd, run side by side (signoff sim); the check run of 00646bd had
+  taken 8.9 to 9.4 for the same deck, so this machine ran about three times
+  slower than then. A 12 us cut of the same deck spent 85% of its points
+  in the 25 ns after each CLK edge, where the delay chains ripple, with a
+  step of 0.1 to 0.25 ns under trtol = 2: 15,766 time points, against
+  11,189 with trtol = 4 and 8,302 with trtol = 7; bypass off cost 7% more
+  and method = gear more points.
+  With trtol = 4 and no other change the comparator alone (comp_steps)
+  decided 92 and 105 of 240 inputs of 5 to 20 mV wrong at ff_cold and
+  ff_hot: the regeneration of LN and LP, with a few fF each, outruns the
+  steps that the slower DP and DN set. A MIM capacitor on each
+  regenerative node slows it (scratch comp_steps and comp runs):
+
+  =========================  ==================  ====================  =============
+  capacitor on LN and LP     trtol               wrong at 5-20 mV, ff  comp, ss_cold
+  =========================  ==================  ====================  =============
+  none                       4                   92, 105               2.19 ns
+  3 x 3 um (about 20 fF)     4                   0, 0 (0 at 1 mV)      3.84 ns
+  3 x 3 um                   5                   3, 3                  3.84 ns
+  3 x 3 um                   7                   1, 19                 3.84 ns
+  4 x 4 um                   5 to 7              0, 0                  never
+  one 3 to 7 um between them 7                   21 to 117             not run
+  =========================  ==================  ====================  =============
+
+  At 4 x 4 um the latch stalls at ss_cold with both sides at 0.73 V in the
+  comp bench's 3 ns pulse, so 3 x 3 um and trtol = 4 landed. comp_steps
+  then gave no wrong decision, at 1 mV either, at all five corners. Whole
+  conversions with it (signoff sim): tt +0.35 FS 21.5 CPU-minutes and
+  0.005 %FS, ss_cold +0.7 FS 21.2 and 0.087, ff_cold and ff_hot -0.7 FS
+  about 25 each and 0.022 and 0.034, every count at zero, the x2 step
+  check included, where trtol = 2 had left 2 x2 steps off their fit at
+  each of the two ff cases. The check's time on this generator is in the
+  README; the revision's budget of 8 CPU-minutes is still not met on a
+  machine this slow.

@@ -238,3 +238,15 @@ C {lab_pin.sym} 420 -370 0 0 {name=lM33.u lab=VSS}
 C {lab_pin.sym} 380 -400 0 0 {name=lM33.g lab=RESETN}
 C {lab_pin.sym} 420 -400 0 0 {name=lM33.b lab=VSS}
 T {DEC = not (SETN and RESETN), minimum nand} 640 -560 0 0 0.2 0.2 {}
+T {regeneration capacitors} -240 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 560 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 530 0 0 {name=l93 lab=LN}
+C {lab_pin.sym} -200 590 0 0 {name=l94 lab=VSS}
+T {about 20 fF: slows the latch's regeneration at ff
+to where ngspice's truncation check (trtol = 4) follows it;
+without it 92 to 105 of 240 decisions at 5 to 20 mV went
+wrong at ff (comp_steps); 35 fF stalls the latch at ss_cold} -160 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 560 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 530 0 0 {name=l95 lab=LP}
+C {lab_pin.sym} 200 590 0 0 {name=l96 lab=VSS}
+T {mirror of C3} 240 520 0 0 0.2 0.2 {}
