@@ -18,19 +18,17 @@ long-channel inverters, and every gate, driver and latch in it is of the
 project's own devices (no RC line and no kit cell). Every latch of the IP
 (the chopper flip-flop, the reset counter, run2, RUN and the comparator's
 SR latch) holds its storage nodes with keepers that the simulator cannot
-flip within one step. In this landing's check run, stopped unfinished
-because this machine ran about four times slower than in the previous
-one, all 25 conversions (five inputs from -0.7 to +0.7 FS at each of the five corners)
-tracked within 0.09% of full scale on the schematic, against the
-specification's 1%, with every count of what the loop must never do at
-zero but for five x2 steps off their fit in three conversions at ff_cold
-and ff_hot. That check run needed trtol = 2; with trtol = 4 and a capacitor
-on each regenerative node of the comparator (below), signoff sims of the
-conversions at ff_cold and ff_hot -0.7 FS had no x2 step off its fit. The wake bench still does not find the common modes settled,
+flip within one step. The comparator's StrongARM carries a capacitor of
+about 20 fF on each regenerative node, so that the benches' step control
+(trtol = 4) follows its regeneration. In the check run of f4555e5 (.ci/run
+on a clean clone, 99.8 minutes on 8 cores) all 25 conversions (five inputs
+from -0.7 to +0.7 FS at each of the five corners) tracked within 0.1% of
+full scale on the schematic, against the specification's 1%, with every
+count of what the loop must never do at zero, and the residual offset over
+30 samples was -0.125 to +0.106 mV (mean +- 3 sigma) against +-0.3 mV. The
+wake bench still does not find the common modes settled,
 because its tail allowance lies inside the cycle-to-cycle spread of the
-held common mode (doc/failures.rst), so wake_up stays missed and pending.
-The residual offset was last measured at +-0.382 mV against +-0.3 mV and
-is pending too. The comparator alone is checked under the whole-modulator
+held common mode (doc/failures.rst), so wake_up stays missed and pending. The comparator alone is checked under the whole-modulator
 benches' step control at every corner (comp_steps). The first integrator is
 drawn in Magic, clean in DRC and matched in LVS; its own configuration judges the drawn
 input switches and its area, and the whole modulator runs on its extraction
@@ -96,36 +94,36 @@ junction areas in the project's own cells, estimated wire loads at the top
 level) at the typical corner (tt, 1.8 V, 27 C), with the worst other corner in
 brackets. Rows marked "extracted" come from runs with Magic's extraction of
 the drawn first integrator in place of its schematic. "The check run of
-00646bd" is .ci/run on a clean clone of that commit on 8 cores, with the
-RC-line clock generator it had; rows that name it were not rerun on this
-landing's clock generator except where a signoff sim is named beside them.
+f4555e5" is .ci/run on a clean clone of that commit on 8 cores, with an
+empty HOME and ../shared beside it; "the check run of 00646bd" is the same
+with the RC-line clock generator that commit had.
 "signoff sim" marks single-bench runs made after the change that they
 measure, on the inverter-chain clock generator of this landing. Noise is an
 estimate from .noise.
 
 | figure | result at tt | limit | run |
 |---|---|---|---|
-| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.087, ss_hot 0.019, ff_cold 0.046, ff_hot 0.058) | 0.005 to 0.034 %FS | 1 %FS | convert, the unfinished check run of 13f9591 (RC lines, the check run of 00646bd: 0.012 to 0.111 at tt, 0.233 at ff_hot) |
-| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion (all 25, but for 2, 1 and 2 x2 steps off their fit at ff_cold -0.7 and +0.7 FS and ff_hot -0.7 FS under trtol = 2; none at ff_cold and ff_hot -0.7 FS under trtol = 4, signoff sim) | 0 | 0, own rows | convert, the unfinished check run of 13f9591 |
-| wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, the check run of 00646bd |
-| active supply current | 376.4 uA | 600 uA | convert, the unfinished check run of 13f9591 |
-| OTA1 dc gain in place, lower end of +-0.28 V per side (65.8 dB at ss_hot) | 69.9 dB | 60 dB | ota1, the check run of 00646bd |
+| sinc2 tracking error, five inputs from -0.7 to +0.7 FS (ss_cold 0.099, ss_hot 0.019, ff_cold and ff_hot within 0.07) | 0.005 to 0.034 %FS | 1 %FS | convert, the check run of f4555e5 (trtol = 2, the unfinished check run of 13f9591: up to 0.087 at ss_cold) |
+| wrong decisions, BIT changes outside the decision window, chopper faults, x1 and x2 steps off the difference equations, phase faults, per conversion, all 25 (under trtol = 2: 2, 1 and 2 x2 steps off their fit at ff_cold -0.7 and +0.7 FS and ff_hot -0.7 FS, the unfinished check run of 13f9591) | 0 | 0, own rows | convert, the check run of f4555e5 |
+| wrong decisions, BIT changes outside the window and chopper faults over the eight wake cases, every corner | 0 | 0, own rows | wake, the check run of f4555e5 |
+| active supply current | 376.6 uA | 600 uA | convert, the check run of f4555e5 |
+| OTA1 dc gain in place, lower end of +-0.28 V per side (65.8 dB at ss_hot) | 69.9 dB | 60 dB | ota1, the check run of f4555e5 |
 | input-path on-resistance of the drawn first integrator, extracted (7.71 kOhm at ss_cold) | 2.05 kOhm | 10 kOhm, own row | integ1_switch, signoff run of the integ1 configuration |
-| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.07 us at ss_hot) | 1.07 us | 5 us | startup, the check run of 00646bd |
-| wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, the check run of 00646bd |
-| sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, signoff sim at tt and ff_hot |
-| comparator, +-1 mV to a full logic level on a 4 ns clock pulse (2.19 ns at ss_cold) | 1.08 ns | 20 ns | comp, the check run of 00646bd |
-| comparator alone under the benches' step control, wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 at tt and the slow corners, 4 and 1 of 80 at ff_cold and ff_hot) | 0 | 0, own row | comp_steps, the check run of 00646bd |
-| phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, the check run of 00646bd |
-| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, the check run of 00646bd |
-| phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, the check run of 00646bd |
-| phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, the check run of 00646bd |
-| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, the check run of 00646bd |
-| clock phase gap and skew (3.80 and 2.18 ns at ff_cold; the check run of 00646bd, RC lines: 3.98 and 2.82 ns at ff_cold) | 5.82 and 3.34 ns | 3 and 2 ns | clockgen, signoff sim at every corner (tt, ss_cold and ff_hot with the chopper clock tapped one stage earlier) |
-| slowest 10-90% edge at a gate input or output of the clock generator (1.75 ns at ss_cold) | 1.23 ns | 2 ns, own row | edges, signoff sim at every corner |
-| EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (32.1 ns at ss_hot) | 21.4 ns | 40 ns, own row | edges, signoff sim at every corner |
-| residual offset, 30 samples, mean +- 3 sigma (mean -0.0004 mV, sigma 0.127 mV) | -0.382 to +0.382 mV, missed | +-0.3 mV | offset, the check run of 00646bd |
-| offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, the check run of 00646bd |
+| bias start-up, worst of EN, 1 us and 1 ms supply ramps (1.07 us at ss_hot) | 1.07 us | 5 us | startup, the check run of f4555e5 |
+| wake-up, worst of eight cases, with settled final values | never judged settled (1000 us) at every corner, missed | 5 us | wake, the check run of f4555e5 |
+| sleep current, EN low, CLK running, worse of two entry points (4.20 uA at ff_hot) | 0.163 uA | 10 uA | sleep, the check run of f4555e5 |
+| comparator, +-1 mV to a full logic level on a 4 ns clock pulse, with 20 fF on each regenerative node (3.84 ns at ss_cold; 2.19 ns without) | 1.51 ns | 20 ns | comp, the check run of f4555e5 |
+| comparator alone under the benches' step control (trtol = 4), wrong decisions of 240 at 5 to 20 mV, every corner (at 1 mV: 0 of 80 at every corner) | 0 | 0, own row | comp_steps, the check run of f4555e5 |
+| phase margin, OTA1 differential loop (64.8 deg at ss_cold) | at least 89.96 deg | 60 deg | loop, the check run of f4555e5 |
+| phase margin, OTA2 differential loop | at least 89.96 deg (a bound, see below) at every corner | 60 deg | loop, the check run of f4555e5 |
+| phase margin, OTA1 common-mode loop (72.8 deg at ff_hot) | 73.5 deg | 45 deg | loop, the check run of f4555e5 |
+| phase margin, OTA2 common-mode loop (68.8 deg at ss_cold) | 87.1 deg | 45 deg | loop, the check run of f4555e5 |
+| in-band input noise at 105 C, estimate from .noise (8.5 uV at ss_hot) | 11.4 uV at ff_hot | 20 uV (stretch) | noise, the check run of f4555e5 |
+| clock phase gap and skew (3.80 and 2.18 ns at ff_cold; the check run of 00646bd, RC lines: 3.98 and 2.82 ns at ff_cold) | 5.83 and 3.34 ns | 3 and 2 ns | clockgen, the check run of f4555e5 |
+| slowest 10-90% edge at a gate input or output of the clock generator (1.75 ns at ss_cold) | 1.23 ns | 2 ns, own row | edges, the check run of f4555e5 |
+| EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (32.1 ns at ss_hot) | 21.4 ns | 40 ns, own row | edges, the check run of f4555e5 |
+| residual offset, 30 samples, mean +- 3 sigma (mean -0.0095 mV, sigma 0.038 mV; under trtol = 2, the check run of 00646bd: +-0.382 mV, sigma 0.127 mV) | -0.125 to +0.106 mV | +-0.3 mV | offset, the check run of f4555e5 |
+| offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, the check run of f4555e5 |
 
 
 Each phase margin comes from a second-order fit of the closed-loop step,
@@ -258,15 +256,27 @@ about as many CPU-minutes (8.9 to 9.4 at tt, 10.1 at ff_cold), the longest wake 
 clockgen run 2.6, an offset sample at most 1.5 and a comp_steps run under
 half a minute.
 
-This landing's check run (.ci/run on a clean clone of 13f9591, 8 cores,
-empty HOME, with ../shared beside it) passed its 161 tests and was stopped
-unfinished after about 135 minutes, past CI's 120, to end the session: on
-this machine today each conversion took about 36 minutes of wall time with
-eight side by side, against 7.6 to 10.1 in the check run of 00646bd, so the
-check would have needed well over two hours. All 25 conversions had
-finished (figures in the results table); the wake, offset and short
-benches had not started. The check's time is therefore not known on this
-generator, and signoff's verdict was not reached.
+The check run of 13f9591 (the inverter-chain generator, trtol = 2) passed
+its 161 tests and was stopped unfinished after about 135 minutes, past CI's
+120; CI stopped its own run of a555d15 at 120 minutes. On the next day a
+conversion at tt and +0.35 FS took 33.1 CPU-minutes on that design and
+26.4 on the RC-line design of 00646bd, side by side (signoff sim), against
+about 9 in the check run of 00646bd: the machine ran about three times
+slower. trtol = 4, with the comparator's regeneration capacitors, cuts the
+time points of a conversion by about 30% (doc/failures.rst).
+
+The check run of f4555e5 (.ci/run on a clean clone, 8 cores, empty HOME,
+../shared beside it, nothing else running) passed its 161 tests and took
+99.8 minutes, inside CI's 120 but past the 60 that the clock generator's
+second revision aims at. By the time stamps of its files a conversion took
+19.1 to 29.2 minutes of wall time on one ngspice thread with eight runs side
+by side (22.7 to 24.5 at tt, 27.5 to 29.2 at ff_cold), against the budget
+of 8 CPU-minutes at tt; a wake case 8.5 to 13.6, an offset sample 1.6 to
+2.7, a clockgen run about 6.4, an ota1 run 3.5 to 4.4 and an edges run
+2.7. Its signoff of chopmod ended SIGNOFF FAIL for one reason: the offset
+row was met, and its pending row had nothing failing under it. The commit
+after it removes that row and changes only documents; it was not rerun, so
+SIGNOFF OPEN for it is expected, not measured. integ1 ended SIGNOFF PASS.
 
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
