@@ -300,8 +300,12 @@ bench at tt. Its findings follow.
        wrong at ff.
      - serious
      - The trapezoidal rule took the StrongARM's regeneration in steps
-       longer than its time constant. trtol = 2 in spice/step_control.spice:
-       none wrong at 5 mV and above at any locked or crossed corner.
+       longer than its time constant. trtol = 2 in spice/step_control.spice
+       gave none wrong at 5 mV and above at any locked or crossed corner;
+       now trtol = 4 with about 20 fF on each regenerative node
+       (comparator.sch) gives none at 1 mV and above at every locked corner
+       (the check run of f4555e5, schematic); the crossed corners were not
+       rerun.
      - step_control_decisions row (comp_steps bench) at every corner; the
        crossed corners by hand.
    * - D1
