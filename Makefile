@@ -16,10 +16,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl </dev/null
 
 # the extraction with its parallel fingers merged, as LVS does, keeping every capacitor; the
-# whole modulator runs on it by hand until the check has time for it
+# integ1 configuration simulates it in the check, and benches/extracted.toml runs any bench of
+# the whole modulator on it by hand
 extract: netlist layout
 	rm -f build/extracted/integ1.spice build/extracted/integ1_merged.spice
-	signoff extract signoff/integ1.toml integ1
+	signoff extract -D merged= signoff/integ1.toml integ1
 	tclsh scripts/merge.tcl build/extracted/integ1.spice build/extracted/integ1_merged.spice
 
 # the picture in doc/ is committed; remake it after a layout change
@@ -33,7 +34,7 @@ test: netlist
 convert: netlist
 	tclsh scripts/convert.tcl $(CONFIG)
 
-check: netlist layout
+check: extract
 	tclsh scripts/check.tcl
 
 # outside the check, after a change of the clock generator, a latch or a step setting: the
