@@ -308,6 +308,13 @@ bench at tt. Its findings follow.
        rerun.
      - step_control_decisions row (comp_steps bench) at every corner; the
        crossed corners by hand.
+   * - L16
+     - The drawn first integrator read -1.94 mV of offset without mismatch
+       on its extraction.
+     - serious
+     - Tracks sorted by name set clock lines beside one OTA1 gate line;
+       mirrored still neighbours: +0.050 mV extracted.
+     - offset_extracted row, integ1 configuration.
    * - D1
      - 20 fF on a latch node does not make ngspice reject a flip.
      - serious

@@ -853,3 +853,47 @@ Check past CI's 120 minutes on a slow machine (trtol = 2)
   0.1 %FS and every count at zero; a conversion took 19.1 to 29.2 minutes
   of wall time, so the revision's budget of 8 CPU-minutes is still not met
   on a machine this slow.
+
+Offset of the drawn first integrator
+  On the merged extraction of the first integrator the offset bench read
+  -1.94 mV at tt without mismatch (signoff sim of benches/extracted.toml),
+  and -1.87 mV in the first run of the integ1 configuration's new
+  offset_extracted row, against +0.003 mV on the schematic: 6.5 times the
+  specification's 0.3 mV before any mismatch. layout/integ1.tcl ordered
+  each channel's tracks and the risers by net name, so OTA1's gate lines
+  had unlike neighbours: the riser of ip ran two pitches from that of ob1,
+  the output chopper's inverted ch1, with nothing between them for about
+  60 um (2.90 fF, against 0.17 fF to in), and in took 1.83 fF from fb2, the
+  CMFB's inverted ch2, and 0.41 fF from db (none on ip). A clock line that
+  toggles with the chopper and lies beside one gate alone puts into it a
+  charge whose sign follows the chopper state, and the input chopper
+  rectifies it into the summing nodes. The report of this fault deleted
+  only the 14 capacitors between ip or in and clock lines from the
+  extracted netlist and read +0.015 mV; that edit was not repeated here.
+  The static neighbours were unlike too (in beside brp in the switch
+  channel, ip beside sn and tail).
+  Fix: in and ip now have mirrored neighbours that hold still. In the
+  switch channel the tracks run VSS, in, ip, VCMI from the bottom; above
+  the input pair in, tail, ip; and their risers come first, between a VSS
+  and a VDD riser that run their whole length. In the new extraction every
+  clock line and the CMFB's switched plates couple to in and ip alike (at
+  most 0.17 fF each, equal within 2 aF), and the offset bench reads
+  +0.050 mV at tt without mismatch (signoff run of the integ1
+  configuration). DRC, LVS, the area (162,423 um2) and the input-path
+  on-resistance (7.71 kOhm at ss_cold) are unchanged; OTA1's gain in place
+  and conversions at 0 FS on the new extraction are in the README's Layout
+  section.
+
+Mismatch on the merged extraction too large
+  The first 30-sample offset run on the new extraction (signoff sim of
+  benches/extracted.toml) gave -0.036 to +0.106 mV, but 4 samples had x1
+  steps off by up to 14.7%, alternating with the chopper state, where the
+  schematic's 30 samples had none. scripts/merge.tcl wrote each merged
+  device with m alone, and the kit's models scale every mismatch term by
+  1/sqrt(l w mult), so a device merged from 24 fingers drew the mismatch of
+  one finger, about 4.9 times its own. merge.tcl now writes mult and m, as
+  the schematics do. mult enters the kit's MOS models only in those terms,
+  so runs without mismatch do not change (the integ1 configuration read
+  +0.050 mV before and after). The rerun gave -0.058 to +0.122 mV as
+  mean +- 3 sigma (mean +0.032, sigma 0.030 mV) with no wrong x1 step,
+  chopper or DAC-select fault in any sample.

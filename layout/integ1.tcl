@@ -75,10 +75,24 @@ proc channel {kind nets} {
     lappend channels $name
     set base($name) $y
     set kinds($name) $kind
-    set order($name) [lsort -unique $nets]
+    set order($name) [arrange [lsort -unique $nets]]
     set y [expr {$y + 2 * [dict get $style($kind) margin] \
         + [llength $order($name)] * [dict get $style($kind) pitch]}]
     return $name
+}
+
+# OTA1's gate lines in and ip get mirrored neighbours that hold still: in
+# the switch channel VSS, in, ip, VCMI from the bottom, above the input pair
+# in, tail, ip. A clock line beside one of them alone puts a charge into it
+# at each chopper swap, which the input chopper turns into offset
+proc arrange {nets} {
+    if {"in" ni $nets || "ip" ni $nets} {return $nets}
+    if {"tail" in $nets} {
+        set flanked {in tail ip}
+    } else {
+        set flanked {VSS in ip VCMI}
+    }
+    return [concat $flanked [lmap net $nets {if {$net in $flanked} continue; set net}]]
 }
 
 proc track {name net} {
@@ -528,18 +542,26 @@ set failed [catch {
         [list pmos VDD $gate_p] $chopper_p]
     region $otaaxis $ota
 
-    # risers: a metal3 line for each net that leaves its channel or is a port
+    # risers: a metal3 line for each net that leaves its channel or is a port;
+    # those of in and ip first, between a VSS and a VDD riser that run their
+    # whole length, so that no clock riser lies beside either
     set seen {}
     foreach name $channels {lappend seen {*}$order($name)}
     set risers {}
     set x [expr {$extent + [u 3.0]}]
-    foreach net [lsort -unique $seen] {
+    set shielded {VSS in ip VDD}
+    foreach net [concat $shielded [lsort -unique $seen]] {
+        if {[dict exists $risers $net]} {continue}
         if {[llength [lsearch -all -exact $seen $net]] > 1 || $net in $ports} {
             dict set risers $net $x
             incr x 160
         }
     }
     draw $risers $xswitch
+    set gatelines [concat $reach(in) $reach(ip)]
+    foreach net {VSS VDD} {
+        lappend reach($net) [tcl::mathfunc::min {*}$gatelines] [tcl::mathfunc::max {*}$gatelines]
+    }
 
     # OTA1 makes its own cascode gate lines and leaves vbpc unused, so that
     # port is a bare stub at the top

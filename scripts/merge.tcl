@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# parallel transistors of an extracted netlist merged into one instance with m
+# parallel transistors of an extracted netlist merged into one instance with mult and m, as
+# the schematics write them: m multiplies the device, and the kit's models scale each
+# mismatch term by 1/sqrt(l w mult), so m alone would draw one finger's mismatch for all
 
 namespace eval merge {
     variable scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 meg 1e6}
@@ -25,8 +27,10 @@ proc merge::parse {line} {
             error "merge: no $key in '$line'"
         }
     }
-    if {[dict exists $values m]} {
-        error "merge: '$line' already has m"
+    foreach key {m mult} {
+        if {[dict exists $values $key]} {
+            error "merge: '$line' already has $key"
+        }
     }
     return [list $name $drain $gate $source $bulk $model $values]
 }
@@ -89,7 +93,7 @@ proc merge::device {members} {
         append line " $key=$value"
     }
     if {$count > 1} {
-        append line " m=$count"
+        append line " mult=$count m=$count"
     }
     return $line
 }

@@ -10,7 +10,7 @@ test merge-swapped {a device with drain and source swapped joins its twin, areas
         "X1 b g a VSS sky130_fd_pr__nfet_01v8 ad=5 pd=12 as=3 ps=6 w=2 l=1" \
         ".ends"] \n]
 } -result [join [list $header \
-    "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=2 pd=5 as=4 ps=10 w=2 l=1 m=2" \
+    "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=2 pd=5 as=4 ps=10 w=2 l=1 mult=2 m=2" \
     ".ends"] \n]
 
 test merge-apart {other gate, length or model stays apart} -body {
@@ -37,7 +37,7 @@ test merge-suffix {scale suffixes are read as numbers} -body {
         "X1 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=500 w=2 l=1" \
         ".ends"] \n]
 } -result [join [list $header \
-    "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=1000 w=2 l=1 m=2" \
+    "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=1000 w=2 l=1 mult=2 m=2" \
     ".ends"] \n]
 
 test merge-garbled {a parameter that is no number fails} -body {
@@ -48,7 +48,12 @@ test merge-garbled {a parameter that is no number fails} -body {
 test merge-multiplied {a device that already has m fails} -body {
     merge::netlist [join [list $header \
         "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1 m=2" ".ends"] \n]
-} -returnCodes error -match glob -result {*already has m*}
+} -returnCodes error -match glob -result {*already has m}
+
+test merge-mult {a device that already has mult fails} -body {
+    merge::netlist [join [list $header \
+        "X0 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1 mult=2" ".ends"] \n]
+} -returnCodes error -match glob -result {*already has mult}
 
 test merge-open {a subcircuit with no end fails} -body {
     merge::netlist [join [list $header \

@@ -30,9 +30,14 @@ wake bench still does not find the common modes settled,
 because its tail allowance lies inside the cycle-to-cycle spread of the
 held common mode (doc/failures.rst), so wake_up stays missed and pending. The comparator alone is checked under the whole-modulator
 benches' step control at every corner (comp_steps). The first integrator is
-drawn in Magic, clean in DRC and matched in LVS; its own configuration judges the drawn
-input switches and its area, and the whole modulator runs on its extraction
-by hand only. The sinc3 decimator and the real-number model are not built
+drawn in Magic, clean in DRC and matched in LVS, with OTA1's two gate
+lines wired between mirrored neighbours that hold still. Its own
+configuration simulates its merged extraction: the drawn input switches,
+its area, and the residual offset of the whole modulator with the drawn
+integrator in place, +0.050 mV at tt without mismatch against the
+specification's 0.3 mV (a lower bound of its |mean| + 3 sigma; -0.058 to +0.122 mV as mean +- 3
+sigma over 30 samples in a run by hand). The other whole-modulator benches run on the
+extraction by hand only. The sinc3 decimator and the real-number model are not built
 yet. signoff/pending lists every part and figure still open.
 
 ## Block diagram
@@ -124,6 +129,8 @@ estimate from .noise.
 | EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (32.1 ns at ss_hot) | 21.4 ns | 40 ns, own row | edges, the check run of f4555e5 |
 | residual offset, 30 samples, mean +- 3 sigma (mean -0.0095 mV, sigma 0.038 mV; under trtol = 2, the check run of 00646bd: +-0.382 mV, sigma 0.127 mV) | -0.125 to +0.106 mV | +-0.3 mV | offset, the check run of f4555e5 |
 | offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, the check run of f4555e5 |
+| residual offset of the drawn first integrator, one sample without mismatch (a lower bound of mean +- 3 sigma), extracted | +0.050 mV | +-0.3 mV | offset, signoff run of the integ1 configuration on this drawing (row offset_extracted) |
+| residual offset of the drawn first integrator, 30 samples, mean +- 3 sigma, extracted | -0.058 to +0.122 mV (mean +0.032 mV, sigma 0.030 mV; no wrong x1 step, chopper or DAC-select fault in any sample) | +-0.3 mV | offset, signoff sim of benches/extracted.toml, 30 samples, by hand |
 
 
 Each phase margin comes from a second-order fit of the closed-loop step,
@@ -300,17 +307,37 @@ doc/integ1.png by `make picture`). Its 48 capacitor units of 1 pF form a 7 x
 sides on a checkerboard, inside a ring of dummy units. The switches and both
 choppers, mirrored about the differential axis, and OTA1, whose input pair
 is interdigitated ABBA in its own tied well, each sit in their own p+ guard
-ring, and every well is tied inside. signoff/integ1.toml judges DRC, LVS and
+ring, and every well is tied inside. OTA1's gate lines in and ip have
+mirrored neighbours that hold still: in the switch channel the tracks run
+VSS, in, ip and VCMI from the bottom, above the input pair in, tail and ip,
+and their risers come first, between a VSS and a VDD riser that run their
+whole length, so that every clock line couples to both alike (within 2 aF
+in the extraction). signoff/integ1.toml judges DRC, LVS and
 extraction, the on-resistance of the drawn input path on the extraction
-(benches/integ1_switch.sp), and the block's area, 162,423 um2 (signoff's
+(benches/integ1_switch.sp), the residual offset of the whole modulator on
+the extraction (benches/offset.sp at tt, one sample without mismatch), and
+the block's area, 162,423 um2 (signoff's
 area figure), under a bound of 180,000 um2, about 10% above this drawing, so
 that a redraw that spreads the array or the guard rings shows. Its planted
 fault moves one Ci1 unit into the Cs1 group, which LVS must reject. `make extract` writes the extraction with
-parallel fingers merged into one instance (scripts/merge.tcl), and
-`signoff sim benches/extracted.toml BENCH --corner NAME` runs a bench of the
-whole modulator on it; unmerged, the drawn fingers took a conversion from
-about 17 to 27 CPU-minutes. The check does not use it yet: with it, an earlier check
-run of this landing was on course to pass its 120-minute limit. The top-level wires between the blocks are not
+parallel fingers merged into one instance with mult and m, as the
+schematics write them, so that mismatch draws scale as there
+(scripts/merge.tcl), which the
+integ1 configuration signs off on; unmerged, the drawn fingers took a
+conversion from about 17 to 27 CPU-minutes. signoff holds the offset row
+open while the other blocks in its bench have no layout, so its four main
+items stand on the pending list with reasons that start with 'tool:', and
+their items offset_extracted/schematic and the like, which carry the
+figures on the extraction, are judged. `signoff sim benches/extracted.toml
+BENCH --corner NAME` runs any bench of the whole modulator on it. The
+check's conversions, wake and ota1 runs still simulate the schematic: with
+the extraction in them an earlier check run was on course to pass its
+120-minute limit. On this drawing, by hand (signoff sim of
+benches/extracted.toml): OTA1's gain in place 69.9, 66.2, 65.5, 70.7 and 68.4 dB at tt, ss_cold,
+ss_hot, ff_cold and ff_hot; conversions at 0 FS
+within 0 to 0.012 %FS at those five corners, with every count at zero
+(22 to 29 minutes of wall time each, eight runs side by side); the offset over 30 samples -0.058 to +0.122 mV (mean +- 3 sigma), with
+no wrong x1 step, chopper or DAC-select fault in any sample. The top-level wires between the blocks are not
 drawn, so spice/wire_loads.spice still estimates them.
 
 ![integ1 layout](doc/integ1.png)
@@ -400,8 +427,9 @@ The tests that continuous integration runs (measurement tests, then
     make check
 
 `make netlist` builds every leaf netlist from its schematic into
-build/xschem, and `make layout` draws the first integrator into
-build/layout. While working, `signoff sim signoff/chopmod.toml BENCH
+build/xschem, `make layout` draws the first integrator into
+build/layout, and `make extract` (which make check runs first) writes its
+merged extraction into build/extracted. While working, `signoff sim signoff/chopmod.toml BENCH
 --corner tt` runs one bench at one corner. `make reference`, outside the
 check, runs the convert deck cut at its 64th bit twice at tt, ss_cold and
 ff_cold, once with the benches' step control and once with a 0.1 ns step
