@@ -129,7 +129,7 @@ estimate from .noise.
 | EN falling 30 ns after a CLK rise to the last clock-generator node between the rails (32.1 ns at ss_hot) | 21.4 ns | 40 ns, own row | edges, the check run of f4555e5 |
 | residual offset, 30 samples, mean +- 3 sigma (mean -0.0095 mV, sigma 0.038 mV; under trtol = 2, the check run of 00646bd: +-0.382 mV, sigma 0.127 mV) | -0.125 to +0.106 mV | +-0.3 mV | offset, the check run of f4555e5 |
 | offset samples with a wrong x1 step, a chopper fault or a DAC-select fault | 0 of 30 | 0, own rows | offset, the check run of f4555e5 |
-| residual offset of the drawn first integrator, one sample without mismatch (a lower bound of mean +- 3 sigma), extracted | +0.050 mV | +-0.3 mV | offset, signoff run of the integ1 configuration on this drawing (row offset_extracted) |
+| residual offset of the drawn first integrator, one sample without mismatch (a lower bound of mean +- 3 sigma), extracted | +0.050 mV | +-0.3 mV | offset, the check run of 1718428 (integ1 configuration, row offset_extracted) |
 | residual offset of the drawn first integrator, 30 samples, mean +- 3 sigma, extracted | -0.058 to +0.122 mV (mean +0.032 mV, sigma 0.030 mV; no wrong x1 step, chopper or DAC-select fault in any sample) | +-0.3 mV | offset, signoff sim of benches/extracted.toml, 30 samples, by hand |
 
 
@@ -285,18 +285,26 @@ row was met, and its pending row had nothing failing under it. The commit
 after it removes that row and changes only documents; it was not rerun, so
 SIGNOFF OPEN for it is expected, not measured. integ1 ended SIGNOFF PASS.
 
+The check run of 1718428, made the same way on a faster day, passed its
+162 tests and took 71.9 minutes. A conversion took 12.5 to 22.0 minutes of
+wall time (16.6 to 17.2 at tt), a wake case 5.4 to 10.0 and an offset
+sample 1.3 to 2.1. Its chopmod figures equal those of the check run of
+f4555e5, and both configurations ended SIGNOFF OPEN: chopmod for its
+pending rows, integ1 for the four offset_extracted items that signoff
+holds open while the other blocks have no layout, whose figures on the
+extraction were met (+0.050 mV, every count at zero).
+
 The offset bench (30 fixed-seed mismatch samples at tt) also prints the
 cycles whose x1 step differs by more than 10% from a1 (vin - v VREF), none
 in its last run, and counts chopper faults and DAC-select faults per
-sample (scripts/steps.tcl). The offset row, met at -0.289 mV in an
-earlier landing's check run, is missed in the check runs of a6b7225 (sigma
-0.131 mV) and of this landing (sigma 0.127 mV), and at +-0.339 mV with the
-previous bias (signoff sim). The per-sample figures of those runs are
-uncorrelated for the same seeds. A sample without mismatch gave +0.102 mV
-with trtol = 2 and -0.053 mV with trtol = 3 (signoff sim, --samples 0), so
-the step control alone moves the figure by about the size of the spread,
-and part of the spread may be the simulator's rather than the mismatch's;
-this is not yet traced (signoff/pending).
+sample (scripts/steps.tcl). The offset row is met in the check runs of
+f4555e5 and 1718428 (sigma 0.038 mV). Under trtol = 2 it was missed in the
+check runs of a6b7225 (sigma 0.131 mV) and 00646bd (sigma 0.127 mV), whose
+per-sample figures were uncorrelated for the same seeds, and a sample
+without mismatch gave +0.102 mV with trtol = 2 and -0.053 mV with trtol =
+3 (signoff sim, --samples 0), so part of that spread was the simulator's.
+Which of the step-control change and the comparator's capacitors removed
+it was not separated.
 
 ## Layout
 
